@@ -1,0 +1,66 @@
+# caustab build and test targets
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/caustab.toml
+BENCHES := ac noise iip3 power stability startup
+CORES ?= $(shell nproc)
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+L ?= 3.0n
+Q ?= 11
+F0 ?= 2.44e9
+RL ?= 90
+RU ?= rppd_unit
+MODE ?= hi
+
+.PHONY: all netlist loadcalc typ test tcltest signoff pending clean
+
+all: netlist
+
+# NETLISTS
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and
+# undo_type memory keeps parallel runs from cutting a netlist short.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# LOAD CALCULATOR
+loadcalc:
+	tclsh tools/loadcalc.tcl L=$(L) Q=$(Q) F0=$(F0) RL=$(RL) RU=$(RU)
+
+# TYPICAL CORNER
+# Every bench at tt, 27 C and 1.2 V, with the rows of one range.
+typ: netlist
+	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j $(CORES) --out build/typ > build/typ.log 2>&1 || { cat build/typ.log; exit 1; }
+	@echo "caustab at tt, 27 C, 1.2 V, $(MODE) range (signoff sim, schematic)"
+	@head -2 build/typ/spec/table.md
+	@if [ "$(MODE)" = hi ]; then grep -v -e 'low range' -e 'low-range gain, recorded' build/typ/spec/table.md | tail -n +3; \
+	 else grep -e 'low' -e 'power' -e 'ramp' -e 'ripple' build/typ/spec/table.md; fi
+
+# TESTS
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run "$$config" || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: netlist
+	$(MAKE) --no-print-directory tcltest
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+* BENCH FIXTURES
+* lna_loaded is one caustab with its REXT pin and its mixer load.
+* lna_fixture adds the 50 ohm differential source in front of it.
+
+.subckt lna_loaded vdd vss modein inp inn outp outn
+.param rext_value=2k
+
+* DUT
+XDUT inp inn outp outn mode rext vdd vss caustab
+RMODE modein mode 1k
+
+* REXT
+* Precision resistor with the pad and board capacitance.
+RREXT rext vss {rext_value}
+CREXT rext vss 5p
+
+* MIXER LOAD
+* Each output drives the gates of four switch-quad devices, two for I and
+* two for Q, with their channels at 0.6 V.
+VMIX mix vss 0.6
+XMXP1 mix outp mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXP2 mix outp mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXP3 mix outp mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXP4 mix outp mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXN1 mix outn mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXN2 mix outn mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXN3 mix outn mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMXN4 mix outn mix vss sg13_lv_nmos w=10u l=0.13u ng=2
+.ends lna_loaded
+
+.subckt lna_fixture vdd vss modein emfp emfn inp inn outp outn
+RSP emfp inp 25
+RSN emfn inn 25
+XLNA vdd vss modein inp inn outp outn lna_loaded
+.ends lna_fixture

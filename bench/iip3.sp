@@ -1,0 +1,34 @@
+caustab two-tone bench
+.include $ROOT/spice/coils.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/caustab.sp
+.include $ROOT/bench/fixture.sp
+
+.param vdd=1.2
+VDD vdd 0 {vdd}
+
+* TWO TONES
+* 2.440 and 2.450 GHz at -40 dBm available each from the 50 ohm
+* differential source: 6.325 mV of differential EMF a tone, split over
+* the two sides. -40 dBm sits 26 dB under the IIP3 limit, where a cubic
+* compresses the tones by less than 0.1 dB.
+.param tone=3.1623m
+VEP1 emfp tp sin(0 {tone} 2.440e9)
+VEP2 tp 0 sin(0 {tone} 2.450e9)
+VEN1 emfn tn sin(0 {-tone} 2.440e9)
+VEN2 tn 0 sin(0 {-tone} 2.450e9)
+XHI vdd 0 vdd emfp emfn inp inn outp outn lna_fixture
+
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+* 100 ns after 20 ns of settling holds one period of the 10 MHz spacing.
+tran 2p 120n 20n 4p
+let vout = v(outp)-v(outn)
+linearize vout
+set wr_singlescale
+set wr_vecnames
+wrdata tones.dat vout
+.endc
+.end

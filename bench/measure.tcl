@@ -1,0 +1,391 @@
+#!/usr/bin/env tclsh
+namespace eval measure {
+    variable standardKelvin 290.0
+    variable zeroCelsius 273.15
+    variable relativeTolerance 1e-9
+}
+
+# ARGUMENTS
+# SPICE suffixes are accepted, so that T0 can be given as 20n.
+proc measure::number {text what} {
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[fpnumkg])?$}
+    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
+        error "$what is not a number: \"$text\""
+    }
+    set scale [dict get {
+        "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9
+    } [string tolower $suffix]]
+    set value [expr {double($mantissa) * $scale}]
+    if {$value in {Inf -Inf}} {
+        error "$what is not a finite number: \"$text\""
+    }
+    return $value
+}
+
+proc measure::figureName {text} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]} {
+        error "figure name must be an identifier, got \"$text\""
+    }
+    return $text
+}
+
+# WRDATA TABLES
+# The first line holds the vector names. A complex vector written by wrdata
+# shows up as a repeated name, so repeated names are refused.
+proc measure::readTable {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set names {}
+    set rows {}
+    set lineNumber 0
+    foreach line $lines {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $names] == 0} {
+            foreach name $fields {
+                if {[string is double -strict $name]} {
+                    error "$path: first line is not a header of vector names"
+                }
+                if {$name in $names} {
+                    error "$path: column \"$name\" appears twice"
+                }
+                lappend names $name
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "$path:$lineNumber: [llength $fields] fields, header has [llength $names]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]
+                    || [string tolower $field] in {inf -inf +inf nan -nan}} {
+                error "$path:$lineNumber: not a number: \"$field\""
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $names] == 0} {
+        error "$path: empty file"
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no data rows"
+    }
+    return [dict create path $path names $names rows $rows]
+}
+
+# Columns are returned in the order asked for, whatever their order in the file.
+proc measure::columns {table wanted} {
+    set names [dict get $table names]
+    set indices {}
+    foreach name $wanted {
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "[dict get $table path]: no column \"$name\""
+        }
+        lappend indices $index
+    }
+    set result {}
+    foreach row [dict get $table rows] {
+        set picked {}
+        foreach index $indices {
+            lappend picked [expr {double([lindex $row $index])}]
+        }
+        lappend result $picked
+    }
+    return $result
+}
+
+proc measure::checkIncreasing {rows what path} {
+    set previous ""
+    foreach row $rows {
+        set value [lindex $row 0]
+        if {$previous ne "" && $value <= $previous} {
+            error "$path: $what is not increasing at $value"
+        }
+        set previous $value
+    }
+}
+
+# INTERPOLATION AND BANDS
+proc measure::interpolate {rows x path} {
+    variable relativeTolerance
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    set slack [expr {$relativeTolerance * max(abs($first), abs($last))}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error "$path: $x is outside the data ($first to $last)"
+    }
+    if {$x <= $first} {
+        return [lindex $rows 0]
+    }
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set x1 [lindex $row 0]
+        if {$x <= $x1} {
+            set x0 [lindex $previous 0]
+            set weight [expr {($x - $x0) / ($x1 - $x0)}]
+            set result [list $x]
+            foreach a [lrange $previous 1 end] b [lrange $row 1 end] {
+                lappend result [expr {$a + $weight * ($b - $a)}]
+            }
+            return $result
+        }
+        set previous $row
+    }
+    return [lindex $rows end]
+}
+
+# Points of the band: both edges, interpolated when they fall between rows,
+# and every row strictly inside.
+proc measure::bandRows {rows fmin fmax path} {
+    if {!($fmin < $fmax)} {
+        error "empty band $fmin to $fmax"
+    }
+    set result [list [interpolate $rows $fmin $path]]
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency > $fmin && $frequency < $fmax} {
+            lappend result $row
+        }
+    }
+    lappend result [interpolate $rows $fmax $path]
+    return $result
+}
+
+# NOISE FIGURE
+# The source resistors are at the circuit temperature T, so their share of
+# the output noise is scaled to 290 K before the ratio is taken.
+proc measure::nf {path temperatureCelsius {frequency 2.44e9}} {
+    variable standardKelvin
+    variable zeroCelsius
+    set kelvin [expr {[number $temperatureCelsius temperature] + $zeroCelsius}]
+    set frequency [number $frequency frequency]
+    if {$kelvin <= 0} {
+        error "temperature below absolute zero: $temperatureCelsius C"
+    }
+
+    set rows [columns [readTable $path] {frequency onoise_total onoise_source}]
+    checkIncreasing $rows frequency $path
+    lassign [interpolate $rows $frequency $path] -> total source
+    if {$source <= 0} {
+        error "$path: onoise_source is not positive at $frequency Hz"
+    }
+    if {$total < $source} {
+        error "$path: onoise_total is below onoise_source at $frequency Hz"
+    }
+
+    set factor [expr {1.0 + ($total - $source) * $kelvin / ($standardKelvin * $source)}]
+    return [dict create nf_db [expr {10.0 * log10($factor)}]]
+}
+
+# INPUT MATCH
+proc measure::s11 {path impedance fmin fmax name} {
+    set impedance [number $impedance Z0]
+    set fmin [number $fmin FMIN]
+    set fmax [number $fmax FMAX]
+    set name [figureName $name]
+    if {$impedance <= 0} {
+        error "Z0 must be positive, got $impedance"
+    }
+
+    set rows [columns [readTable $path] {frequency zin_re zin_im}]
+    checkIncreasing $rows frequency $path
+    set worst ""
+    foreach row [bandRows $rows $fmin $fmax $path] {
+        lassign $row frequency real imaginary
+        set numerator [expr {hypot($real - $impedance, $imaginary)}]
+        set denominator [expr {hypot($real + $impedance, $imaginary)}]
+        if {$numerator == 0.0} {
+            continue
+        }
+        if {$denominator == 0.0} {
+            error "$path: Zin = -Z0 at $frequency Hz"
+        }
+        set decibels [expr {20.0 * log10($numerator / $denominator)}]
+        if {$worst eq "" || $decibels > [lindex $worst 0]} {
+            set worst [list $decibels $frequency]
+        }
+    }
+    if {$worst eq ""} {
+        error "$path: Zin equals Z0 exactly over the whole band"
+    }
+    return [dict create $name [lindex $worst 0] ${name}_freq [lindex $worst 1]]
+}
+
+# TWO-TONE INTERCEPT
+# The window is rectangular and must hold whole periods of both F2 - F1 and
+# F1, so every tone and every mixing product falls on a bin and the DFT at
+# the exact frequencies has no leakage. Off-bin tones would leak the image of
+# each fundamental into the third-order bins at about -60 dBc for one period
+# of F2 - F1, which is the level being measured.
+proc measure::toneAmplitude {samples step frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency * $step}]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $samples {
+        set phase [expr {$omega * $index}]
+        set real [expr {$real + $value * cos($phase)}]
+        set imaginary [expr {$imaginary - $value * sin($phase)}]
+        incr index
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / [llength $samples]}]
+}
+
+proc measure::wholeCycles {cycles what} {
+    if {abs($cycles - round($cycles)) > 1e-6 || round($cycles) < 1} {
+        error [format "window holds %.9g periods of %s, not a whole number" $cycles $what]
+    }
+}
+
+proc measure::iip3 {path f1 f2 inputDbm start stop} {
+    set f1 [number $f1 F1]
+    set f2 [number $f2 F2]
+    set inputDbm [number $inputDbm PIN_DBM]
+    set start [number $start T0]
+    set stop [number $stop T1]
+    if {!(0 < $f1 && $f1 < $f2 && $f2 < 2.0 * $f1)} {
+        error "tones must satisfy 0 < F1 < F2 < 2 F1, got $f1 and $f2"
+    }
+    if {!($start < $stop)} {
+        error "empty window $start to $stop"
+    }
+
+    # UNIFORM STEP
+    # The allowance covers the nine digits that wrdata prints.
+    set rows [columns [readTable $path] {time vout}]
+    if {[llength $rows] < 3} {
+        error "$path: too few samples"
+    }
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    set step [expr {($last - $first) / ([llength $rows] - 1)}]
+    if {!($step > 0)} {
+        error "$path: time is not increasing"
+    }
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$previous ne ""
+                && abs($time - $previous - $step) > 1e-3 * $step + 2e-8 * abs($time)} {
+            error "$path: time step is not uniform at $time s"
+        }
+        set previous $time
+    }
+
+    # WINDOW
+    # The edges must be sample times to print precision, because the DFT
+    # grid is built from T0 and T1 rather than from the printed times.
+    set allowance [expr {1e-4 * $step + 2e-8 * max(abs($start), abs($stop))}]
+    set startIndex [expr {round(($start - $first) / $step)}]
+    set stopIndex [expr {round(($stop - $first) / $step)}]
+    if {$startIndex < 0 || $stopIndex > [llength $rows] - 1} {
+        error "$path: window $start to $stop is outside the data ($first to $last)"
+    }
+    if {abs([lindex $rows $startIndex 0] - $start) > $allowance
+            || abs([lindex $rows $stopIndex 0] - $stop) > $allowance} {
+        error "$path: window edges $start and $stop are not sample times"
+    }
+    set count [expr {$stopIndex - $startIndex}]
+    set window [expr {$stop - $start}]
+    wholeCycles [expr {($f2 - $f1) * $window}] "F2 - F1"
+    wholeCycles [expr {$f1 * $window}] "F1"
+    if {2.0 * $f2 - $f1 >= 0.5 * $count / $window} {
+        error "2 F2 - F1 is above half the sample rate"
+    }
+
+    # TONES
+    set samples {}
+    foreach row [lrange $rows $startIndex [expr {$stopIndex - 1}]] {
+        lappend samples [lindex $row 1]
+    }
+    set sampleStep [expr {$window / $count}]
+    foreach {side tone product} [list \
+            lower $f1 [expr {2.0 * $f1 - $f2}] \
+            upper $f2 [expr {2.0 * $f2 - $f1}]] {
+        set toneAmplitude [toneAmplitude $samples $sampleStep $tone]
+        set productAmplitude [toneAmplitude $samples $sampleStep $product]
+        if {$toneAmplitude == 0.0 || $productAmplitude == 0.0} {
+            error "$path: no tone or no third-order product on the $side side"
+        }
+        set $side [expr {$inputDbm + 10.0 * log10($toneAmplitude / $productAmplitude)}]
+    }
+    return [dict create iip3_dbm [expr {min($lower, $upper)}] \
+            iip3_lower_dbm $lower iip3_upper_dbm $upper]
+}
+
+# STABILITY FACTOR
+# A point with z12 z21 = 0 exactly is unilateral. Its K is taken as +Inf when
+# Re z11 Re z22 > 0, so it never sets the least K, and is an error otherwise.
+proc measure::k {path fmin fmax name} {
+    set fmin [number $fmin FMIN]
+    set fmax [number $fmax FMAX]
+    set name [figureName $name]
+
+    set rows [columns [readTable $path] {
+        frequency z11_re z11_im z12_re z12_im z21_re z21_im z22_re z22_im
+    }]
+    checkIncreasing $rows frequency $path
+    set least ""
+    foreach row [bandRows $rows $fmin $fmax $path] {
+        lassign $row frequency z11r z11i z12r z12i z21r z21i z22r z22i
+        set productReal [expr {$z12r * $z21r - $z12i * $z21i}]
+        set productImaginary [expr {$z12r * $z21i + $z12i * $z21r}]
+        set magnitude [expr {hypot($productReal, $productImaginary)}]
+        if {$magnitude == 0.0} {
+            if {$z11r * $z22r > 0} {
+                continue
+            }
+            error "$path: unilateral point with Re z11 Re z22 <= 0 at $frequency Hz"
+        }
+        set factor [expr {(2.0 * $z11r * $z22r - $productReal) / $magnitude}]
+        if {$least eq "" || $factor < [lindex $least 0]} {
+            set least [list $factor $frequency]
+        }
+    }
+    if {$least eq ""} {
+        error "$path: every point in the band is unilateral, K is unbounded"
+    }
+    return [dict create $name [lindex $least 0] ${name}_freq [lindex $least 1]]
+}
+
+# COMMAND LINE
+proc measure::main {arguments} {
+    set usage {
+        nf {FILE TEMP_C ?FREQ?}
+        s11 {FILE Z0 FMIN FMAX NAME}
+        iip3 {FILE F1 F2 PIN_DBM T0 T1}
+        k {FILE FMIN FMAX NAME}
+    }
+    set verb [lindex $arguments 0]
+    if {![dict exists $usage $verb]} {
+        error "unknown verb \"$verb\" (expected [join [dict keys $usage] {, }])"
+    }
+    set given [lrange $arguments 1 end]
+    set form [dict get $usage $verb]
+    set needed [llength [lsearch -all -inline -not -regexp $form {^\?}]]
+    if {[llength $given] < $needed || [llength $given] > [llength $form]} {
+        error "usage: $verb $form"
+    }
+    set lines {}
+    dict for {name value} [$verb {*}$given] {
+        lappend lines [format "%s = %.10g" $name $value]
+    }
+    return [join $lines \n]
+}
+
+if {[info exists ::argv0]
+        && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {puts [measure::main $::argv]} message]} {
+        puts stderr "measure: [lindex [split $message \n] 0]"
+        exit 1
+    }
+}

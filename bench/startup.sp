@@ -1,0 +1,41 @@
+caustab start-up bench
+.include $ROOT/spice/coils.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/caustab.sp
+.include $ROOT/bench/fixture.sp
+
+.param vdd=1.2
+.param rdeg_value=RDEG
+
+* SUPPLY RAMP
+VDD vdd 0 pwl(0 0 10u {vdd})
+XHI vdd 0 vdd 0 0 inp inn outp outn lna_fixture
+
+.save v(vdd) i(VDD) v(xhi.xlna.xdut.xbgm.ps)
+
+.control
+set num_threads=1
+* A 1 ns step all through, so that a bias loop ringing near 100 MHz is
+* resolved rather than damped by the integration.
+tran 1n 60u 0 1n
+
+* SETTLING
+let idd = -i(VDD)
+meas tran idd_final avg idd from=55u to=60u
+let idd_error = abs(idd - idd_final) / idd_final
+meas tran settle_end when idd_error=0.02 cross=last
+let settle_us = (settle_end - 10u) * 1e6
+let idd_ma = idd_final * 1e3
+print settle_us idd_ma
+
+* BIAS RIPPLE
+* bias_gm's mirror current from the drop across its source degeneration,
+* peak to peak over the last 2 us, as a share of its mean.
+let imirror = (v(vdd) - v(xhi.xlna.xdut.xbgm.ps)) / rdeg_value
+meas tran imirror_mean avg imirror from=58u to=60u
+meas tran imirror_max max imirror from=58u to=60u
+meas tran imirror_min min imirror from=58u to=60u
+let ripple_pct = (imirror_max - imirror_min) / imirror_mean * 100
+print ripple_pct
+.endc
+.end

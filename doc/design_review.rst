@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with the requirements
+and the locked limits beside it. They worked cases by hand and reported only
+faults they could show. Each case below changed the plan or the circuit, and
+each names the test or run that covers it. A second reading of the plan
+added C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The gain was written Gm |Z_L| with a per-half Gm and the differential
+       load, which reads 6 dB high.
+     - serious
+     - Av = Gm |Z_L| / 2. The model works with Gd = Gm / 2, so Av = Gd |Z_L|.
+     - model known-answer test (not built yet); model row (pending)
+   * - R2
+     - ngspice adds the nominal temperature to a resistor's own temp= for
+       noise, so a source resistor meant for 290 K makes 317 K and the noise
+       figure reads low.
+     - serious
+     - Source resistors stay at the circuit temperature and the noise factor
+       is rescaled to 290 K in the measurement procedure.
+     - tcltest of the rescaling; resistive pad of known noise figure run at
+       -40 and 85 C in the tcltest suite
+   * - R3
+     - The source coil is small, and a source lead inside the drawn core adds
+       inductance that a capacitance-only extraction does not see.
+     - serious
+     - A short, wide source strap, its estimated inductance taken from the
+       lumped coil. Rser leg wiring counts inside Rser.
+     - layout (not built yet, listed in signoff/pending)
+   * - R4
+     - The beta multiplier can ring or oscillate near 100 MHz with the REXT
+       pad capacitance, which no AC bench sees.
+     - serious
+     - Dominant pole on the PMOS mirror line of bias_gm, and 5 pF on REXT in
+       every bench.
+     - startup row; bias block bench at 1 and 5 pF at ss_cold and
+       ff_hot_lowv
+   * - R5
+     - Kind models runs no DRC or LVS, so a broken drawn core would pass.
+     - serious
+     - The drawn core gets its own configuration of kind analog.
+     - signoff/core.toml (not built yet, listed in signoff/pending)
+   * - R6
+     - The low range carries the high range's spread plus the step's own
+       variation and can exceed 1.5 dB.
+     - serious
+     - Spread budget split over input, load, supply and temperature, and
+       step. Main and steering cascodes are identical.
+     - gain_spread_lo_db goal
+   * - R7
+     - An NMOS pass device from a 1.08 V MODE level cannot give a cascode
+       gate the 0.8 V it needs at ss_cold, so the step collapses.
+     - minor
+     - CMOS mode switches supplied from the cascode bias line, and one
+       inverter for MODE's complement.
+     - step row at every corner
+   * - R8
+     - The pseudo-differential pair amplifies the common mode, and a
+       differential K cannot see a common-mode resonance of the load.
+     - minor
+     - Coupled coil halves and Rpar split with its midpoint decoupled to VDD.
+     - project row k_cm on the common-mode K of the stability bench
+   * - R9
+     - Two tones of -30 dBm compress under a cubic law and read IIP3 low.
+     - minor
+     - Tones of -40 dBm.
+     - tcltest of the IIP3 procedure on a known cubic at -40 dBm
+   * - R10
+     - The DC block raises the input inductance and its loss, and a gate
+       resistor at the gate node adds noise.
+     - minor
+     - The budget carries the larger coil, and the gate bias is fed at the
+       port side of the gate coil.
+     - nf row and nf_typ stretch row
+   * - R11
+     - The tank holds the output's own capacitance, so a full 1.25 pF MIM
+       detunes the load at the capacitor corners.
+     - minor
+     - Tank MIM sized with the output capacitance in place.
+     - gain rows at every corner; model row (pending)
+   * - R12
+     - With REXT shorted the beta multiplier runs to many times its nominal
+       current.
+     - minor
+     - Source degeneration of the PMOS mirror.
+     - bias block bench with REXT shorted, outside CI
+   * - C1
+     - Magic extracts no inductance, so once the core is drawn and the lumped
+       source coil is reduced by the strap's share, every extracted run
+       simulates less source inductance than the silicon has and the gain
+       reads high.
+     - serious
+     - Add the strap's estimated inductance as an explicit element in series
+       with the reduced coil wherever the extracted core is simulated.
+     - not built yet (layout), listed in signoff/pending
+   * - C2
+     - A bias loop oscillating at 100 MHz can stay inside the 2% band of the
+       total supply current, since bias_gm draws little of it.
+     - serious
+     - The startup bench also records bias_gm's own mirror current at a time
+       step of 1 ns and its late ripple is held by a project row.
+     - project row bias_ripple on the startup bench

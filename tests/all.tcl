@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Each test file runs in its own tclsh. A file counts as failed when it exits
+# non-zero or never prints its totals line, so a file that cannot load is
+# never taken as passed. Skipped cases count as failures too.
+
+set testsDirectory [file dirname [file normalize [info script]]]
+set shell [info nameofexecutable]
+
+# SCRATCH DIRECTORY
+set scratchRoot [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $scratchRoot caustab-tcltest-[pid]]
+file mkdir $scratch
+
+# RUN EVERY FILE
+array set totals {Total 0 Passed 0 Skipped 0 Failed 0}
+set brokenFiles {}
+set failingFiles {}
+set files [lsort [glob -nocomplain -directory $testsDirectory *.test]]
+if {[llength $files] == 0} {
+    puts "no test files in $testsDirectory"
+    exit 1
+}
+foreach file $files {
+    set name [file tail $file]
+    puts $name
+    flush stdout
+    set status [catch {
+        exec $shell $file -tmpdir $scratch {*}$argv 2>@1
+    } output]
+    set counted 0
+    foreach line [split $output \n] {
+        if {[regexp {^[^:]+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} \
+                $line -> total passed skipped failed]} {
+            incr totals(Total) $total
+            incr totals(Passed) $passed
+            incr totals(Skipped) $skipped
+            incr totals(Failed) $failed
+            if {$failed > 0} {
+                lappend failingFiles $name
+            }
+            set counted 1
+        } elseif {$line ne ""} {
+            puts $line
+        }
+    }
+    if {$status != 0 || !$counted} {
+        puts "$name: did not run to completion"
+        lappend brokenFiles $name
+    }
+}
+
+# TOTALS
+file delete -force $scratch
+puts [format "all.tcl:\tTotal\t%d\tPassed\t%d\tSkipped\t%d\tFailed\t%d" \
+        $totals(Total) $totals(Passed) $totals(Skipped) $totals(Failed)]
+if {[llength $failingFiles] > 0} {
+    puts "Files with failing tests: [join $failingFiles]"
+}
+if {[llength $brokenFiles] > 0} {
+    puts "Files that did not run to completion: [join $brokenFiles]"
+}
+exit [expr {$totals(Failed) > 0 || $totals(Skipped) > 0
+        || [llength $brokenFiles] > 0 || $totals(Total) == 0}]

@@ -1,0 +1,511 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ownScratch ""
+if {"-tmpdir" ni $argv} {
+    set ownScratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+            caustab-measure-[pid]]
+    file mkdir $ownScratch
+    lappend argv -tmpdir $ownScratch
+}
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root bench measure.tcl]
+set cases [file join $root tests cases]
+source $script
+
+# HELPERS
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc decibels {ratio} {
+    expr {10.0 * log10($ratio)}
+}
+
+# Rows are printed the way wrdata prints them, nine significant digits.
+proc writeTable {name header rows} {
+    set lines [list " [join $header {  }]"]
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format " % .8e" $value]
+        }
+        lappend lines $line
+    }
+    makeFile [join $lines \n] $name
+}
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    return [string trimright $text \n]
+}
+
+proc runMeasure {args} {
+    set outputPath [file join [temporaryDirectory] measure-stdout.txt]
+    set errorPath [file join [temporaryDirectory] measure-stderr.txt]
+    set status [catch {
+        exec [info nameofexecutable] $::script {*}$args > $outputPath 2> $errorPath
+    } message options]
+    set exitCode 0
+    if {$status != 0} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            error "measure did not run: $message"
+        }
+        set exitCode [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $exitCode [readText $outputPath] [readText $errorPath]]
+}
+
+# NOISE FIGURE DATA
+set sourceNoise 1e-18
+writeTable nf_double.dat {frequency onoise_total onoise_source} [list \
+        [list 2.0e9 [expr {2 * $sourceNoise}] $sourceNoise] \
+        [list 2.5e9 [expr {2 * $sourceNoise}] $sourceNoise] \
+        [list 3.0e9 [expr {2 * $sourceNoise}] $sourceNoise]]
+writeTable nf_swapped.dat {frequency onoise_source onoise_total} [list \
+        [list 2.0e9 $sourceNoise [expr {2 * $sourceNoise}]] \
+        [list 3.0e9 $sourceNoise [expr {2 * $sourceNoise}]]]
+writeTable nf_slope.dat {frequency onoise_total onoise_source} [list \
+        [list 2.0e9 [expr {2 * $sourceNoise}] $sourceNoise] \
+        [list 3.0e9 [expr {4 * $sourceNoise}] $sourceNoise]]
+writeTable nf_nosource.dat {frequency onoise_total} {{2.0e9 2e-18} {3.0e9 2e-18}}
+makeFile " frequency onoise_total onoise_source\n 2.0e9 2e-18 1e-18\n 3.0e9 2e-18 1.0e-1x8" \
+        nf_garbled.dat
+makeFile "" nf_empty.dat
+makeFile " frequency onoise_total onoise_source" nf_header.dat
+makeFile " 2.0e9 2e-18 1e-18\n 3.0e9 2e-18 1e-18" nf_noheader.dat
+makeFile " frequency onoise_total onoise_source\n 2.0e9 2e-18 1e-18\n 3.0e9 2e-18" nf_short.dat
+
+# NOISE FIGURE
+test measure-nf-1 {N_total = 2 N_source at 290 K is 3.01 dB} -body {
+    within [dict get [measure::nf [file join [temporaryDirectory] nf_double.dat] 16.85] nf_db] \
+            3.0103 1e-4
+} -result 1
+
+test measure-nf-2 {excess noise is rescaled to 290 K from the circuit temperature} -body {
+    set value [dict get [measure::nf [file join [temporaryDirectory] nf_double.dat] 116.85] nf_db]
+    within $value [decibels [expr {1.0 + 390.0 / 290.0}]] 1e-4
+} -result 1
+
+test measure-nf-3 {columns are found by name} -body {
+    within [dict get [measure::nf [file join [temporaryDirectory] nf_swapped.dat] 16.85] nf_db] \
+            3.0103 1e-4
+} -result 1
+
+test measure-nf-4 {FREQ defaults to 2.44 GHz and is interpolated} -body {
+    set value [dict get [measure::nf [file join [temporaryDirectory] nf_slope.dat] 16.85] nf_db]
+    within $value [decibels 2.88] 1e-4
+} -result 1
+
+test measure-nf-5 {an explicit FREQ is honoured} -body {
+    set value [dict get [measure::nf [file join [temporaryDirectory] nf_slope.dat] 16.85 2.75e9] nf_db]
+    within $value [decibels 3.5] 1e-4
+} -result 1
+
+test measure-nf-6 {FREQ outside the file is an error} -body {
+    measure::nf [file join [temporaryDirectory] nf_slope.dat] 16.85 3.1e9
+} -returnCodes error -match glob -result {*outside the data*}
+
+set nfFaults {
+    missingFile nf_absent.dat
+    missingColumn nf_nosource.dat
+    garbledNumber nf_garbled.dat
+    emptyFile nf_empty.dat
+    headerOnly nf_header.dat
+    noHeader nf_noheader.dat
+    shortRow nf_short.dat
+}
+dict for {fault name} $nfFaults {
+    test measure-nf-$fault "nf refuses a file with fault $fault" -body {
+        measure::nf [file join [temporaryDirectory] $name] 27
+    } -returnCodes error -match glob -result *
+}
+
+test measure-nf-temperature {a garbled temperature is an error} -body {
+    measure::nf [file join [temporaryDirectory] nf_double.dat] 27C
+} -returnCodes error -match glob -result {*not a number*}
+
+# RESISTIVE PAD THROUGH NGSPICE
+# A deck writes its data files into the working directory, here the
+# temporary directory. A missing ngspice fails the case.
+proc runDeck {deck outputs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set here [pwd]
+    cd [temporaryDirectory]
+    set status [catch {
+        exec -ignorestderr ngspice -b [file join $::cases $deck]
+    } output]
+    cd $here
+    if {$status != 0} {
+        error "ngspice failed on $deck: $output"
+    }
+    foreach name $outputs {
+        if {![file exists [file join [temporaryDirectory] $name]]} {
+            error "ngspice wrote no $name"
+        }
+    }
+}
+
+test measure-nf-pad {a 6.02 dB matched pad reads 1 + 3 T / 290 at -40 C and 85 C} -setup {
+    runDeck pad.cir {pad_m40.dat pad_p85.dat}
+} -body {
+    set errors {}
+    foreach {name celsius} {pad_m40.dat -40 pad_p85.dat 85} {
+        set kelvin [expr {$celsius + 273.15}]
+        set expected [decibels [expr {1.0 + 3.0 * $kelvin / 290.0}]]
+        set value [dict get [measure::nf [file join [temporaryDirectory] $name] $celsius] nf_db]
+        lappend errors [within $value $expected 0.05]
+    }
+    set errors
+} -cleanup {
+    foreach name {pad_m40.dat pad_p85.dat} {
+        file delete [file join [temporaryDirectory] $name]
+    }
+} -result {1 1}
+
+# INPUT MATCH DATA
+# A series RLC of R = Z0 resonates at 2.44 GHz. Its reflection magnitude is
+# |X| / sqrt((2 Z0)^2 + X^2), which grows away from resonance on both sides.
+set matchImpedance 100.0
+set inductance 10e-9
+set capacitance [expr {1.0 / (pow(2 * acos(-1) * 2.44e9, 2) * $inductance)}]
+proc seriesReactance {frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    expr {$omega * $::inductance - 1.0 / ($omega * $::capacitance)}
+}
+proc seriesS11 {frequency resistance} {
+    set x [seriesReactance $frequency]
+    set z0 $::matchImpedance
+    expr {10.0 * log10((pow($resistance - $z0, 2) + $x * $x) / (pow($resistance + $z0, 2) + $x * $x))}
+}
+set rlcRows {}
+foreach frequency {2.0e9 2.1e9 2.2e9 2.3e9 2.44e9 2.5e9 2.6e9 2.7e9 2.8e9} {
+    lappend rlcRows [list $frequency $matchImpedance [seriesReactance $frequency]]
+}
+writeTable rlc.dat {frequency zin_re zin_im} $rlcRows
+set mismatchRows {}
+foreach frequency {2.0e9 2.44e9 2.8e9} {
+    lappend mismatchRows [list $frequency 50.0 [seriesReactance $frequency]]
+}
+writeTable rlc_mismatch.dat {frequency zin_re zin_im} $mismatchRows
+writeTable rlc_reordered.dat {zin_im frequency zin_re} [lmap row $rlcRows {
+    list [lindex $row 2] [lindex $row 0] [lindex $row 1]
+}]
+writeTable rlc_noim.dat {frequency zin_re} [lmap row $rlcRows {lrange $row 0 1}]
+makeFile " frequency zin_re zin_im\n 2.0e9 100 -20\n 2.44e9 1O0 0\n 2.8e9 100 20" rlc_garbled.dat
+
+# INPUT MATCH
+test measure-s11-1 {worst point first in the band} -body {
+    set result [measure::s11 [file join [temporaryDirectory] rlc.dat] 100 2.2e9 2.44e9 s11_max]
+    list [within [dict get $result s11_max] [seriesS11 2.2e9 100] 1e-6] [dict get $result s11_max_freq]
+} -result {1 2200000000.0}
+
+test measure-s11-2 {worst point last in the band} -body {
+    set result [measure::s11 [file join [temporaryDirectory] rlc.dat] 100 2.44e9 2.7e9 s11_max]
+    list [within [dict get $result s11_max] [seriesS11 2.7e9 100] 1e-6] [dict get $result s11_max_freq]
+} -result {1 2700000000.0}
+
+test measure-s11-3 {the known values are far apart, so the edges cannot be confused} -body {
+    list [expr {[seriesS11 2.2e9 100] - [seriesS11 2.3e9 100] > 3.0}] \
+            [expr {[seriesS11 2.7e9 100] - [seriesS11 2.6e9 100] > 1.0}]
+} -result {1 1}
+
+test measure-s11-4 {R of Z0 / 2 at resonance reflects exactly one third} -body {
+    set result [measure::s11 [file join [temporaryDirectory] rlc_mismatch.dat] 100 2.0e9 2.8e9 s11]
+    list [within [seriesS11 2.44e9 50] [expr {20.0 * log10(1.0 / 3.0)}] 1e-9] \
+            [within [dict get $result s11] [seriesS11 2.0e9 50] 1e-6] [dict get $result s11_freq]
+} -result {1 1 2000000000.0}
+
+test measure-s11-5 {columns are found by name} -body {
+    measure::s11 [file join [temporaryDirectory] rlc_reordered.dat] 100 2.44e9 2.7e9 s11_max
+} -result [measure::s11 [file join [temporaryDirectory] rlc.dat] 100 2.44e9 2.7e9 s11_max]
+
+test measure-s11-6 {an edge between rows is interpolated and can be the worst} -body {
+    set result [measure::s11 [file join [temporaryDirectory] rlc.dat] 100 2.44e9 2.65e9 s11_max]
+    list [dict get $result s11_max_freq] \
+            [expr {[dict get $result s11_max] > [seriesS11 2.6e9 100]}] \
+            [expr {[dict get $result s11_max] < [seriesS11 2.7e9 100]}]
+} -result {2650000000.0 1 1}
+
+test measure-s11-7 {the script prints both figures} -body {
+    lassign [runMeasure s11 [file join [temporaryDirectory] rlc.dat] 100 2.2e9 2.44e9 s11_max] \
+            code output errorText
+    list $code $errorText [regexp {^s11_max = -?[0-9.]+\ns11_max_freq = 2200000000$} $output]
+} -result {0 {} 1}
+
+set s11Faults {
+    missingFile {rlc_absent.dat 100 2.2e9 2.44e9 s11}
+    missingColumn {rlc_noim.dat 100 2.2e9 2.44e9 s11}
+    garbledNumber {rlc_garbled.dat 100 2.2e9 2.44e9 s11}
+    emptyBand {rlc.dat 100 2.44e9 2.44e9 s11}
+    reversedBand {rlc.dat 100 2.7e9 2.44e9 s11}
+    uncoveredBelow {rlc.dat 100 1.9e9 2.44e9 s11}
+    uncoveredAbove {rlc.dat 100 2.44e9 2.9e9 s11}
+    badImpedance {rlc.dat 0 2.2e9 2.44e9 s11}
+    badName {rlc.dat 100 2.2e9 2.44e9 {s11 max}}
+}
+dict for {fault arguments} $s11Faults {
+    test measure-s11-$fault "s11 refuses fault $fault" -body {
+        set arguments [lreplace $arguments 0 0 [file join [temporaryDirectory] [lindex $arguments 0]]]
+        measure::s11 {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+# STABILITY DATA
+# A resistive T of series arms Ra, Rb and shunt Rc has z11 = Ra + Rc,
+# z22 = Rb + Rc and z12 = z21 = Rc, so K = 2 (Ra + Rc) (Rb + Rc) / Rc^2 - 1.
+proc teeRow {frequency seriesA seriesB shunt} {
+    list $frequency [expr {$seriesA + $shunt}] 0 $shunt 0 $shunt 0 [expr {$seriesB + $shunt}] 0
+}
+set zHeader {frequency z11_re z11_im z12_re z12_im z21_re z21_im z22_re z22_im}
+writeTable tee_last.dat $zHeader [list \
+        [teeRow 1e9 50 50 50] [teeRow 2e9 25 0 50] [teeRow 3e9 0 0 50]]
+writeTable tee_first.dat $zHeader [list \
+        [teeRow 1e9 0 0 50] [teeRow 2e9 25 0 50] [teeRow 3e9 50 50 50]]
+
+# z12 z21 = (j10)(j10) = -100 with z11 = z22 = 10 gives K = (200 + 100) / 100 = 3,
+# and a wrong sign on Re(z12 z21) would give 1.
+writeTable imaginary.dat $zHeader {
+    {1e9 10 5 0 10 0 10 10 -3}
+    {2e9 10 5 0 10 0 10 10 -3}
+}
+
+# A unilateral point never sets the least K.
+writeTable unilateral.dat $zHeader [list \
+        {1e9 10 0 0 0 5 0 10 0} [teeRow 2e9 25 0 50] {3e9 10 0 0 0 5 0 10 0}]
+writeTable unilateral_all.dat $zHeader {
+    {1e9 10 0 0 0 5 0 10 0}
+    {2e9 10 0 0 0 5 0 10 0}
+}
+writeTable unilateral_negative.dat $zHeader {
+    {1e9 -10 0 0 0 5 0 10 0}
+    {2e9 -10 0 0 0 5 0 10 0}
+}
+
+# Ra rises linearly with frequency, so K is least at the lower edge, here
+# between rows at 1.5 GHz where Ra = 25.
+writeTable tee_slope.dat $zHeader [list [teeRow 1e9 0 0 50] [teeRow 2e9 50 0 50] [teeRow 3e9 100 0 50]]
+writeTable tee_noz22.dat [lrange $zHeader 0 6] [lmap row [list [teeRow 1e9 0 0 50] [teeRow 2e9 0 0 50]] {
+    lrange $row 0 6
+}]
+makeFile " [join $zHeader { }]\n 1e9 50 0 50 0 50 0 50 0\n 2e9 50 0 50 0 5O 0 50 0" tee_garbled.dat
+
+# STABILITY
+test measure-k-1 {least K is last in the band} -body {
+    set result [measure::k [file join [temporaryDirectory] tee_last.dat] 1e9 3e9 k_min]
+    list [within [dict get $result k_min] 1.0 1e-9] [dict get $result k_min_freq]
+} -result {1 3000000000.0}
+
+test measure-k-2 {least K is first in the band} -body {
+    set result [measure::k [file join [temporaryDirectory] tee_first.dat] 1e9 3e9 k_min]
+    list [within [dict get $result k_min] 1.0 1e-9] [dict get $result k_min_freq]
+} -result {1 1000000000.0}
+
+test measure-k-3 {a narrower band finds the next value} -body {
+    set result [measure::k [file join [temporaryDirectory] tee_last.dat] 1e9 2e9 k_min]
+    list [within [dict get $result k_min] 2.0 1e-9] [dict get $result k_min_freq]
+} -result {1 2000000000.0}
+
+test measure-k-4 {a negative Re(z12 z21) raises K} -body {
+    within [dict get [measure::k [file join [temporaryDirectory] imaginary.dat] 1e9 2e9 k] k] 3.0 1e-9
+} -result 1
+
+test measure-k-5 {unilateral points are passed over} -body {
+    set result [measure::k [file join [temporaryDirectory] unilateral.dat] 1e9 3e9 k]
+    list [within [dict get $result k] 2.0 1e-9] [dict get $result k_freq]
+} -result {1 2000000000.0}
+
+test measure-k-6 {an edge between rows is interpolated} -body {
+    set result [measure::k [file join [temporaryDirectory] tee_slope.dat] 1.5e9 3e9 k]
+    list [within [dict get $result k] [expr {2.0 * 75.0 * 50.0 / 2500.0 - 1.0}] 1e-9] \
+            [dict get $result k_freq]
+} -result {1 1500000000.0}
+
+set kFaults {
+    missingFile {tee_absent.dat 1e9 2e9 k}
+    missingColumn {tee_noz22.dat 1e9 2e9 k}
+    garbledNumber {tee_garbled.dat 1e9 2e9 k}
+    emptyBand {tee_last.dat 2e9 2e9 k}
+    uncovered {tee_last.dat 1e9 4e9 k}
+    allUnilateral {unilateral_all.dat 1e9 2e9 k}
+    unilateralNegative {unilateral_negative.dat 1e9 2e9 k}
+}
+dict for {fault arguments} $kFaults {
+    test measure-k-$fault "k refuses fault $fault" -body {
+        set arguments [lreplace $arguments 0 0 [file join [temporaryDirectory] [lindex $arguments 0]]]
+        measure::k {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+# TWO-TONE DATA
+# Tones of 2.44 GHz and 2.45 GHz, a 100 ns window from 20 ns holding 244
+# periods of F1 and one of F2 - F1, and 4000 steps per window.
+set toneLow 2.44e9
+set toneHigh 2.45e9
+set timeStep 25e-12
+set windowStart 20e-9
+set windowStop 120e-9
+set sampleCount 5201
+
+# The source is 50 ohm, and the available power of a tone of open-circuit
+# amplitude A is A^2 / (8 50).
+proc amplitudeFor {dbm} {
+    expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}
+}
+
+# The signal is a lambda of the two tone phases. Steps listed in jitter are
+# moved by the given fraction of a step.
+proc twoToneRows {signal {jitter {}}} {
+    set twoPi [expr {2 * acos(-1)}]
+    set rows {}
+    for {set index 0} {$index < $::sampleCount} {incr index} {
+        set t [expr {$index * $::timeStep}]
+        if {[dict exists $jitter $index]} {
+            set t [expr {$t + [dict get $jitter $index] * $::timeStep}]
+        }
+        lappend rows [list $t [apply $signal \
+                [expr {$twoPi * $::toneLow * $t}] [expr {$twoPi * $::toneHigh * $t}]]]
+    }
+    return $rows
+}
+
+# Cubic y = a x + c x^2 - b x^3 + d with an intercept of -14 dBm, driven by
+# two -40 dBm tones. Compression of the tones reads the intercept
+# 10 log10(1 - 3 (A / A_IIP3)^2) low, which is -0.033 dB here.
+set gain 10.0
+set interceptDbm -14.0
+set inputDbm -40.0
+set cubic [expr {4.0 * $gain / (3.0 * pow([amplitudeFor $interceptDbm], 2))}]
+set inputAmplitude [amplitudeFor $inputDbm]
+set cubicRows [twoToneRows {{w1 w2} {
+    set x [expr {$::inputAmplitude * (cos($w1 + 0.3) + cos($w2 + 1.1))}]
+    expr {$::gain * $x + 3.0 * $x * $x - $::cubic * $x * $x * $x + 0.2}
+}}]
+writeTable cubic.dat {time vout} $cubicRows
+set cubicExpected [expr {$interceptDbm
+        + 10.0 * log10(1.0 - 3.0 * pow($inputAmplitude / [amplitudeFor $interceptDbm], 2))}]
+
+# Tones of unit amplitude with third-order products set on their own, so
+# that either side can be the worse one.
+proc productRows {lowProduct highProduct} {
+    twoToneRows [list {w1 w2} [format {
+        expr {cos($w1 + 0.7) + cos($w2 - 0.4) + %s * cos(2.0 * $w1 - $w2 + 1.3)
+                + %s * cos(2.0 * $w2 - $w1 - 2.1) + 0.05 * cos(2.0 * $w1) + 0.5}
+    } $lowProduct $highProduct]]
+}
+writeTable lower_worse.dat {time vout} [productRows 1e-2 1e-3]
+writeTable upper_worse.dat {time vout} [productRows 1e-3 1e-2]
+writeTable uneven.dat {time vout} [twoToneRows {{w1 w2} {
+    expr {cos($w1) + cos($w2) + 1e-3 * cos(2.0 * $w1 - $w2)}
+}} {2600 0.1}]
+writeTable twotone_nocolumn.dat {time v_out} $cubicRows
+set garbledRows [join [lmap row $cubicRows {format " %.8e % .8e" {*}$row}] \n]
+makeFile " time vout\n[string map {e-01 e-0l} $garbledRows]" twotone_garbled.dat
+
+# TWO-TONE INTERCEPT
+test measure-iip3-1 {-40 dBm tones on a cubic of -14 dBm read within 0.05 dB} -body {
+    set result [measure::iip3 [file join [temporaryDirectory] cubic.dat] $toneLow $toneHigh \
+            $inputDbm $windowStart $windowStop]
+    list [within [dict get $result iip3_dbm] $interceptDbm 0.05] \
+            [within [dict get $result iip3_lower_dbm] $interceptDbm 0.05] \
+            [within [dict get $result iip3_upper_dbm] $interceptDbm 0.05]
+} -result {1 1 1}
+
+test measure-iip3-2 {the cubic reads its compressed value to 0.005 dB} -body {
+    set result [measure::iip3 [file join [temporaryDirectory] cubic.dat] $toneLow $toneHigh \
+            $inputDbm $windowStart $windowStop]
+    within [dict get $result iip3_dbm] $cubicExpected 0.005
+} -result 1
+
+test measure-iip3-3 {lower side worse} -body {
+    set result [measure::iip3 [file join [temporaryDirectory] lower_worse.dat] $toneLow $toneHigh \
+            -40 $windowStart $windowStop]
+    list [within [dict get $result iip3_dbm] -20.0 1e-3] \
+            [within [dict get $result iip3_lower_dbm] -20.0 1e-3] \
+            [within [dict get $result iip3_upper_dbm] -10.0 1e-3]
+} -result {1 1 1}
+
+test measure-iip3-4 {upper side worse} -body {
+    set result [measure::iip3 [file join [temporaryDirectory] upper_worse.dat] $toneLow $toneHigh \
+            -40 $windowStart $windowStop]
+    list [within [dict get $result iip3_dbm] -20.0 1e-3] \
+            [within [dict get $result iip3_lower_dbm] -10.0 1e-3] \
+            [within [dict get $result iip3_upper_dbm] -20.0 1e-3]
+} -result {1 1 1}
+
+test measure-iip3-5 {the script prints the three figures} -body {
+    lassign [runMeasure iip3 [file join [temporaryDirectory] upper_worse.dat] $toneLow $toneHigh \
+            -40 $windowStart $windowStop] code output errorText
+    list $code $errorText [lmap line [split $output \n] {lindex $line 0}]
+} -result {0 {} {iip3_dbm iip3_lower_dbm iip3_upper_dbm}}
+
+set iip3Faults [list \
+    missingFile [list twotone_absent.dat $toneLow $toneHigh -40 $windowStart $windowStop] \
+    missingColumn [list twotone_nocolumn.dat $toneLow $toneHigh -40 $windowStart $windowStop] \
+    garbledNumber [list twotone_garbled.dat $toneLow $toneHigh -40 $windowStart $windowStop] \
+    emptyFile [list nf_empty.dat $toneLow $toneHigh -40 $windowStart $windowStop] \
+    unevenStep [list uneven.dat $toneLow $toneHigh -40 $windowStart $windowStop] \
+    partPeriod [list cubic.dat $toneLow $toneHigh -40 $windowStart 70e-9] \
+    offBinTones [list cubic.dat 2.435e9 2.445e9 -40 $windowStart $windowStop] \
+    edgeOffSample [list cubic.dat $toneLow $toneHigh -40 20.01e-9 120.01e-9] \
+    outsideData [list cubic.dat $toneLow $toneHigh -40 $windowStart 220e-9] \
+    emptyWindow [list cubic.dat $toneLow $toneHigh -40 $windowStop $windowStart] \
+    swappedTones [list cubic.dat $toneHigh $toneLow -40 $windowStart $windowStop] \
+]
+dict for {fault arguments} $iip3Faults {
+    test measure-iip3-$fault "iip3 refuses fault $fault" -body {
+        set arguments [lreplace $arguments 0 0 [file join [temporaryDirectory] [lindex $arguments 0]]]
+        measure::iip3 {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+test measure-iip3-offBinMessage {off-bin tones are refused for F1, not for F2 - F1} -body {
+    measure::iip3 [file join [temporaryDirectory] cubic.dat] 2.435e9 2.445e9 -40 \
+            $windowStart $windowStop
+} -returnCodes error -match glob -result {*periods of F1,*}
+
+test measure-iip3-ngspice {an ngspice transient of the cubic reads its intercept} -setup {
+    runDeck cubic.cir cubic_tran.dat
+} -body {
+    set result [measure::iip3 [file join [temporaryDirectory] cubic_tran.dat] \
+            2.44g 2.45g -40 20n 120n]
+    list [within [dict get $result iip3_dbm] $interceptDbm 0.05] \
+            [within [dict get $result iip3_dbm] $cubicExpected 0.005]
+} -cleanup {
+    file delete [file join [temporaryDirectory] cubic_tran.dat]
+} -result {1 1}
+
+# COMMAND LINE
+test measure-cli-1 {nf prints one figure line} -body {
+    runMeasure nf [file join [temporaryDirectory] nf_double.dat] 16.85
+} -match regexp -result {^0 {nf_db = 3\.010[0-9]*} {}$}
+
+test measure-cli-2 {an error is one line on stderr and a non-zero exit} -body {
+    lassign [runMeasure nf [file join [temporaryDirectory] nf_nosource.dat] 27] code output errorText
+    list [expr {$code != 0}] $output [llength [split $errorText \n]] \
+            [string match {measure: *no column "onoise_source"} $errorText]
+} -result {1 {} 1 1}
+
+foreach {form arguments} {
+    unknownVerb {gain x}
+    noVerb {}
+    tooFew {nf}
+    tooMany {k a 1 2 n extra}
+} {
+    test measure-cli-$form "command line fault $form exits non-zero with one line" -body {
+        lassign [runMeasure {*}$arguments] code output errorText
+        list [expr {$code != 0}] $output [llength [split $errorText \n]]
+    } -result {1 {} 1}
+}
+
+cleanupTests
+if {$ownScratch ne ""} {
+    file delete -force $ownScratch
+}
