@@ -21,6 +21,10 @@ XHI vdd 0 vdd emfp emfn inp inn outp outn lna_fixture
 
 .save v(outp) v(outn)
 
+* Trapezoidal at 4 ps reads within 0.002 dB of a 1 ps run. Gear at 4 ps
+* damps the tones unevenly and reads 0.15 dB low, so it is not used here.
+.option reltol=1e-5 vntol=1e-9
+
 .control
 set num_threads=1
 * 100 ns after 20 ns of settling holds one period of the 10 MHz spacing.
