@@ -16,7 +16,7 @@ RL ?= 90
 RU ?= rppd_unit
 MODE ?= hi
 
-.PHONY: all netlist loadcalc typ test tcltest signoff pending clean
+.PHONY: all netlist loadcalc typ bias test tcltest signoff pending clean
 
 all: netlist
 
@@ -43,6 +43,21 @@ typ: netlist
 	@head -2 build/typ/spec/table.md
 	@if [ "$(MODE)" = hi ]; then grep -v -e 'low range' -e 'low-range gain, recorded' build/typ/spec/table.md | tail -n +3; \
 	 else grep -e 'low' -e 'power' -e 'ramp' -e 'ripple' build/typ/spec/table.md; fi
+	@echo; echo "Figures as the benches printed them:"
+	@grep -E '^(ac|noise|iip3|power|stability|startup) tt' build/typ.log
+
+# BIAS BLOCK BENCH
+# bias_gm and bias_dist alone at tt, outside sign-off. Corners and REXT
+# loads are set by hand with CORNER_LIBS and BIAS_PARAMS.
+CORNER_LIBS ?= mos_tt res_typ cap_typ
+BIAS_PARAMS ?=
+bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
+	@mkdir -p build/bias
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bias/
+	set -- $(CORNER_LIBS); sed -e "s/mos_tt/$$1/; s/res_typ/$$2/; s/cap_typ/$$3/; s#\.\./build/xschem#../xschem#" \
+	  $(foreach p,$(BIAS_PARAMS),-e "s/^\.param $(firstword $(subst =, ,$(p)))=.*/.param $(p)/") bench/bias.sp > build/bias/bias.sp
+	cd build/bias && PDK=ihp-sg13g2 ngspice -b bias.sp > bias.log 2>&1 || { cat bias.log; exit 1; }
+	@grep -E '^[a-z_]+ = ' build/bias/bias.log
 
 # TESTS
 tcltest:

@@ -5,7 +5,6 @@ caustab start-up bench
 .include $ROOT/bench/fixture.sp
 
 .param vdd=1.2
-.param rdeg_value=RDEG
 
 * SUPPLY RAMP
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -24,18 +23,24 @@ let idd = -i(VDD)
 meas tran idd_final avg idd from=55u to=60u
 let idd_error = abs(idd - idd_final) / idd_final
 meas tran settle_end when idd_error=0.02 cross=last
+* A current already inside the band when the ramp ends counts as settled
+* at the end of the ramp.
 let settle_us = (settle_end - 10u) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
 let idd_ma = idd_final * 1e3
 print settle_us idd_ma
 
 * BIAS RIPPLE
-* bias_gm's mirror current from the drop across its source degeneration,
-* peak to peak over the last 2 us, as a share of its mean.
-let imirror = (v(vdd) - v(xhi.xlna.xdut.xbgm.ps)) / rdeg_value
-meas tran imirror_mean avg imirror from=58u to=60u
-meas tran imirror_max max imirror from=58u to=60u
-meas tran imirror_min min imirror from=58u to=60u
-let ripple_pct = (imirror_max - imirror_min) / imirror_mean * 100
+* The drop across the source degeneration of one bias_gm mirror output is
+* its current times a fixed resistor, so its peak-to-peak over the last
+* 2 us, as a share of its mean, is the current's ripple.
+let mirror_drop = v(vdd) - v(xhi.xlna.xdut.xbgm.ps)
+meas tran mirror_mean avg mirror_drop from=58u to=60u
+meas tran mirror_max max mirror_drop from=58u to=60u
+meas tran mirror_min min mirror_drop from=58u to=60u
+let ripple_pct = (mirror_max - mirror_min) / mirror_mean * 100
 print ripple_pct
 .endc
 .end

@@ -53,6 +53,8 @@ foreach file $files {
 file delete -force $scratch
 puts [format "all.tcl:\tTotal\t%d\tPassed\t%d\tSkipped\t%d\tFailed\t%d" \
         $totals(Total) $totals(Passed) $totals(Skipped) $totals(Failed)]
+puts [format "tcltest: %d passed, %d failed" $totals(Passed) \
+        [expr {$totals(Failed) + $totals(Skipped)}]]
 if {[llength $failingFiles] > 0} {
     puts "Files with failing tests: [join $failingFiles]"
 }

@@ -1,0 +1,125 @@
+caustab bias testbench
+.param vdd=1.2
+.param mode=1
+.param rext=2.2k
+.param crext=5p
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/bias_gm.spice
+.include ../build/xschem/bias_dist.spice
+
+* SUPPLIES
+vdd vdd 0 pwl(0 0 10u {vdd})
+vcore vcore 0 pwl(0 0 10u {vdd})
+vout vcore out 0.03
+vmode mode 0 pwl(0 0 10u {vdd*mode})
+
+* REXT AND ITS PAD
+rext rext 0 {rext}
+cext rext 0 {crext}
+
+* BIAS BLOCKS
+xgm vdd 0 rext igm icm bias_gm
+vig igm ig 0
+vic icm ic 0
+xdist vdd 0 ig ic mode vgp vgn vcas vcon vstr bias_dist
+
+* CORE HALF
+.subckt half gate vcas vcon vstr out vcore
+vsense source 0 0
+xin drain gate source 0 sg13_lv_nmos w=360u l=0.13u ng=72
+xfixed1 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xfixed2 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xfixed3 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteerfixed1 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteerfixed2 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteerfixed3 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xmain1 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xmain2 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xmain3 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xmain4 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xmain5 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteer1 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteer2 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteer3 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteer4 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsteer5 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
+.ends
+
+* Each gate line sees the 10 pF DC block to the grounded source.
+xblockp vgp 0 cap_cmim w=81.65u l=81.65u m=1
+xblockn vgn 0 cap_cmim w=81.65u l=81.65u m=1
+xhalfp vgp vcas vcon vstr out vcore half
+xhalfn vgn vcas vcon vstr out vcore half
+
+* TIME STEP
+* The corners of this idle pulse force time points at most 0.95 ns apart over the last 2 us,
+* where the ripple is measured. A tmax of 1 ns over the whole run would double its time.
+vclock clock 0 pulse(0 1 48u 0.9n 0.9n 0.05n 1.9n)
+rclock clock 0 1k
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vdd#branch vig#branch v.xhalfp.vsense#branch vcas vcon vstr ig xhalfp.drain @n.xhalfp.xin.nsg13_lv_nmos[gm]
+tran 1n 50u 0 20n
+
+* FINAL VALUES
+let idd=-vdd#branch
+let icore=v.xhalfp.vsense#branch
+let iloop=vig#branch
+meas tran idd_final avg idd from=45u to=50u
+meas tran icore_final avg icore from=45u to=50u
+meas tran iloop_final avg iloop from=45u to=50u
+meas tran vcas_final avg vcas from=45u to=50u
+meas tran vcon_final avg vcon from=45u to=50u
+meas tran vstr_final avg vstr from=45u to=50u
+meas tran vgate_final avg ig from=45u to=50u
+meas tran vdrain_final avg xhalfp.drain from=45u to=50u
+meas tran gm_final avg @n.xhalfp.xin.nsg13_lv_nmos[gm] from=45u to=50u
+
+* RIPPLE
+meas tran iloop_max max iloop from=48u to=50u
+meas tran iloop_min min iloop from=48u to=50u
+let points=length(time)
+let later=time[1,points-1]
+let earlier=time[0,points-2]
+let step=later-earlier
+let window=earlier ge 48u
+let step_max=vecmax(step*window)
+
+* SETTLING
+let idd_error=abs(idd-idd_final)/idd_final
+meas tran idd_error_max max idd_error from=10u to=50u
+if idd_error_max < 0.02
+  let settle_us=0
+else
+  meas tran idd_settled when idd_error=0.02 fall=last from=10u
+  let settle_us=(idd_settled-10u)*1e6
+end
+let icore_error=abs(icore-icore_final)/icore_final
+meas tran icore_error_max max icore_error from=10u to=50u
+if icore_error_max < 0.02
+  let icore_settle_us=0
+else
+  meas tran icore_settled when icore_error=0.02 fall=last from=10u
+  let icore_settle_us=(icore_settled-10u)*1e6
+end
+
+* REPORT
+let idd_ma=idd_final*1e3
+let vg_replica=vgate_final
+let icore_ma=icore_final*1e3
+let vdrain=vdrain_final
+let gm_ms=gm_final*1e3
+let ig_ua=iloop_final*1e6
+let ripple_pct=100*(iloop_max-iloop_min)/iloop_final
+let step_ns=step_max*1e9
+let vcas=vcas_final
+let vcon=vcon_final
+let vstr=vstr_final
+print idd_ma vcas vcon vstr vg_replica icore_ma vdrain gm_ms ig_ua settle_us icore_settle_us ripple_pct step_ns
+.endc
+.end

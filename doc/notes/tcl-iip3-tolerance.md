@@ -10,11 +10,14 @@ the output carries errors of about 1e-5 V at each time point. The
 third-order products are only 1.6e-4 V here, so they come out 0.6% low.
 The error grows as the products fall further below the tones.
 
-The fix is to tighten the tolerances in every two-tone deck:
+The fix is to tighten the tolerances of the two-tone deck. For the cubic,
 
     .options reltol=1e-6 vntol=1e-10 abstol=1e-15
 
-With these the same deck reads -14.033 dBm at a 5 ps step. A 1 ps step
+reads -14.033 dBm at a 5 ps step. On the whole LNA these settings stop with
+'timestep too small' at the start of the run, and reltol=1e-5 with
+vntol=1e-9 was checked there against 1 ps runs instead (see the note on the
+two-tone bench's integration method). A 1 ps step
 with default tolerances also converges, but costs five times the points.
 
 The window must also hold whole periods of both F2 - F1 and F1, and its
