@@ -47,14 +47,15 @@ typ: netlist
 	@grep -E '^(ac|noise|iip3|power|stability|startup) tt' build/typ.log
 
 # BIAS BLOCK BENCH
-# bias_gm and bias_dist alone at tt, outside sign-off. Corners and REXT
-# loads are set by hand with CORNER_LIBS and BIAS_PARAMS.
+# bias_gm and bias_dist alone at tt, outside sign-off. Corners, temperature
+# and REXT loads are set by hand with CORNER_LIBS, TEMP and BIAS_PARAMS.
 CORNER_LIBS ?= mos_tt res_typ cap_typ
+TEMP ?= 27
 BIAS_PARAMS ?=
 bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
 	@mkdir -p build/bias
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bias/
-	set -- $(CORNER_LIBS); sed -e "s/mos_tt/$$1/; s/res_typ/$$2/; s/cap_typ/$$3/; s#\.\./build/xschem#../xschem#" \
+	set -- $(CORNER_LIBS); sed -e "s/mos_tt/$$1/; s/res_typ/$$2/; s/cap_typ/$$3/; s#\.\./build/xschem#../xschem#; 1a .temp $(TEMP)" \
 	  $(foreach p,$(BIAS_PARAMS),-e "s/^\.param $(firstword $(subst =, ,$(p)))=.*/.param $(p)/") bench/bias.sp > build/bias/bias.sp
 	cd build/bias && PDK=ihp-sg13g2 ngspice -b bias.sp > bias.log 2>&1 || { cat bias.log; exit 1; }
 	@grep -E '^[a-z_]+ = ' build/bias/bias.log

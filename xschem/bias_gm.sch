@@ -10,7 +10,7 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=rext}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=ig}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=ic}
 T {BETA MULTIPLIER} -400 -520 0 0 0.40 0.40 {}
-T {REXT 2.3 kohm puts 46 uA in M7, the input-device density} -400 -160 0 0 0.25 0.25 {}
+T {REXT 2.2 kohm puts about 48 uA in M7, the input-device density at 3.6 mA a half} -400 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 20 -360 0 0 {name=R1
 w=1e-6
 l=13e-6

@@ -28,7 +28,28 @@ with the input match and the load unchanged.
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/caustab.toml` on the
+schematic (the core is not drawn yet) at tt, 27 C and 1.2 V, except where a
+row says otherwise.
+
+| figure | result | limit |
+|---|---|---|
+| gain, high range | 18.43 dB | at least 17 dB |
+| gain, low range | 9.99 dB | |
+| step between ranges | 8.44 dB | 9 plus or minus 1.5 dB |
+| noise figure, high range | 2.52 dB | at most 4.5 dB, stretch 3 dB |
+| worst S11, 2.40 to 2.48 GHz, high and low range | -20.5 and -17.2 dB | at most -7 dB |
+| two-tone IIP3, high range | -4.4 dBm | at least -14 dBm |
+| power at 1.2 V, bias included | 8.82 mW | at most 10 mW |
+| least Rollett K, 0.1 to 10 GHz, high and low range | 18.3 and 130 | at least 1 |
+| least common-mode K, worse range | 17.7 | at least 1 (our own row) |
+| supply current after the start-up ramp | 7.35 mA, settled by the end of the ramp | settled within 20 us |
+| gain imbalance between halves, 10 mismatch samples | 0.30 dB at worst | at most 0.5 dB |
+| gain spread over every corner, supply and temperature, high range | 1.33 dB | at most 1.5 dB |
+| gain spread over every corner, supply and temperature, low range | 1.55 dB, not met | at most 1.5 dB |
+
+The low-range spread and the model's agreement are open and listed in
+signoff/pending, with every part that is not built yet.
 
 ## Getting started
 
@@ -67,5 +88,5 @@ list in signoff/pending, which CI prints.
 | RFIN_P, RFIN_N | input | RF input, 50 ohm differential, DC-blocked on chip |
 | OUT_P, OUT_N | output | differential output to the mixers' switch-quad gates, DC level VDD less about 30 mV |
 | MODE | input | 1 selects the high range, 0 the low range; a weak pull-up holds an open pin high |
-| REXT | analog | off-chip precision resistor to VSS that sets the bias (REXT_VALUE), REXT_CAP |
+| REXT | analog | off-chip 2.2 kohm precision resistor to VSS that sets the bias; pad and board capacitance up to 20 pF (checked with the bias block bench at ss_cold and ff_hot_lowv) |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
