@@ -44,8 +44,8 @@ added C1 and C2.
      - serious
      - Dominant pole on the PMOS mirror line of bias_gm, and 5 pF on REXT in
        every bench.
-     - startup row; bias block bench at 1 and 5 pF at ss_cold and
-       ff_hot_lowv
+     - startup row and project row bias_ripple; bias block bench at 1, 5
+       and 20 pF at ss_cold and ff_hot_lowv
    * - R5
      - Kind models runs no DRC or LVS, so a broken drawn core would pass.
      - serious
@@ -94,7 +94,7 @@ added C1 and C2.
        current.
      - minor
      - Source degeneration of the PMOS mirror.
-     - bias block bench with REXT shorted, outside CI
+     - bias block bench with REXT shorted, outside CI (2.6 times nominal)
    * - C1
      - Magic extracts no inductance, so once the core is drawn and the lumped
        source coil is reduced by the strap's share, every extracted run

@@ -13,3 +13,7 @@ of bias_gm's loop current over the last 2 us, at a largest time step of
 | ff_hot_lowv (mos_ff, res_bcs, cap_bcs, 85 C, 1.08 V) | 1 pF | 4.091 | 0 | 0 | 0 |
 | ff_hot_lowv | 5 pF | 4.091 | 0 | 0 | 0 |
 | ff_hot_lowv | 20 pF | 4.091 | 0 | 0 | 0 |
+
+With REXT shorted (`make bias BIAS_PARAMS="rext=1"`, 1 ohm, tt, 27 C,
+1.2 V) the loop current ig is 126.7 uA against 48.3 uA at 2.2 kohm, 2.6
+times nominal, and the core draws 9.29 mA a half against 3.59 mA.
