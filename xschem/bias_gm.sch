@@ -22,7 +22,7 @@ m=1
 }
 C {lab_pin.sym} 20 -390 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=s1}
-T {Rdeg 3.4 kohm, a shorted REXT gives 2.8x} 40 -320 0 0 0.25 0.25 {}
+T {Rdeg 3.4 kohm, a shorted REXT gives about 2.6x} 40 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 420 -360 0 0 {name=R2
 w=1e-6
 l=13e-6
