@@ -5,6 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/caustab.toml
 BENCHES := ac noise iip3 power stability startup
 CORES ?= $(shell nproc)
+space := $(subst ,, )
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
@@ -44,7 +45,7 @@ typ: netlist
 	@if [ "$(MODE)" = hi ]; then grep -v -e 'low range' -e 'low-range gain, recorded' build/typ/spec/table.md | tail -n +3; \
 	 else grep -e 'low' -e 'power' -e 'ramp' -e 'ripple' build/typ/spec/table.md; fi
 	@echo; echo "Figures as the benches printed them:"
-	@grep -E '^(ac|noise|iip3|power|stability|startup) tt' build/typ.log
+	@grep -E '^($(subst $(space),|,$(BENCHES))) tt' build/typ.log
 
 # BIAS BLOCK BENCH
 # bias_gm and bias_dist alone at tt, outside sign-off. Corners, temperature

@@ -26,33 +26,33 @@ vig igm ig 0
 vic icm ic 0
 xdist vdd 0 ig ic mode vgp vgn vcas vcon vstr bias_dist
 
-* CORE HALF
-.subckt half gate vcas vcon vstr out vcore
-vsense source 0 0
-xin drain gate source 0 sg13_lv_nmos w=360u l=0.13u ng=72
-xfixed1 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xfixed2 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xfixed3 drain vcas out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteerfixed1 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteerfixed2 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteerfixed3 drain 0 vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xmain1 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xmain2 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xmain3 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xmain4 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xmain5 drain vcon out 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteer1 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteer2 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteer3 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteer4 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsteer5 drain vstr vcore 0 sg13_lv_nmos w=40u l=0.13u ng=8
-.ends
+* CORE
+* The core's own leaf cells, with the load replaced by a supply 30 mV low.
+.include ../build/xschem/input_pair.spice
+.include ../build/xschem/cascode_unit.spice
+vsensep sp 0 0
+vsensen sn 0 0
+xpair vgp vgn dp dn sp sn 0 input_pair
+xcp1 dp out vcore vcon vstr 0 cascode_unit
+xcp2 dp out vcore vcon vstr 0 cascode_unit
+xcp3 dp out vcore vcon vstr 0 cascode_unit
+xcp4 dp out vcore vcon vstr 0 cascode_unit
+xcp5 dp out vcore vcon vstr 0 cascode_unit
+xcp6 dp out vcore vcas 0 0 cascode_unit
+xcp7 dp out vcore vcas 0 0 cascode_unit
+xcp8 dp out vcore vcas 0 0 cascode_unit
+xcn1 dn out vcore vcon vstr 0 cascode_unit
+xcn2 dn out vcore vcon vstr 0 cascode_unit
+xcn3 dn out vcore vcon vstr 0 cascode_unit
+xcn4 dn out vcore vcon vstr 0 cascode_unit
+xcn5 dn out vcore vcon vstr 0 cascode_unit
+xcn6 dn out vcore vcas 0 0 cascode_unit
+xcn7 dn out vcore vcas 0 0 cascode_unit
+xcn8 dn out vcore vcas 0 0 cascode_unit
 
 * Each gate line sees the 10 pF DC block to the grounded source.
 xblockp vgp 0 cap_cmim w=81.65u l=81.65u m=1
 xblockn vgn 0 cap_cmim w=81.65u l=81.65u m=1
-xhalfp vgp vcas vcon vstr out vcore half
-xhalfn vgn vcas vcon vstr out vcore half
 
 * TIME STEP
 * The corners of this idle pulse force time points at most 0.95 ns apart over the last 2 us,
@@ -63,12 +63,12 @@ rclock clock 0 1k
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd#branch vig#branch v.xhalfp.vsense#branch vcas vcon vstr ig xhalfp.drain @n.xhalfp.xin.nsg13_lv_nmos[gm]
+save vdd#branch vig#branch vsensep#branch vcas vcon vstr ig dp @n.xpair.xm1.nsg13_lv_nmos[gm]
 tran 1n 50u 0 20n
 
 * FINAL VALUES
 let idd=-vdd#branch
-let icore=v.xhalfp.vsense#branch
+let icore=vsensep#branch
 let iloop=vig#branch
 meas tran idd_final avg idd from=45u to=50u
 meas tran icore_final avg icore from=45u to=50u
@@ -77,8 +77,8 @@ meas tran vcas_final avg vcas from=45u to=50u
 meas tran vcon_final avg vcon from=45u to=50u
 meas tran vstr_final avg vstr from=45u to=50u
 meas tran vgate_final avg ig from=45u to=50u
-meas tran vdrain_final avg xhalfp.drain from=45u to=50u
-meas tran gm_final avg @n.xhalfp.xin.nsg13_lv_nmos[gm] from=45u to=50u
+meas tran vdrain_final avg dp from=45u to=50u
+meas tran gm_final avg @n.xpair.xm1.nsg13_lv_nmos[gm] from=45u to=50u
 
 * RIPPLE
 meas tran iloop_max max iloop from=48u to=50u
