@@ -7,13 +7,13 @@ caustab noise bench
 .param vdd=1.2
 VDD vdd 0 {vdd}
 
-* HIGH AND LOW RANGE
+* ONE PART, BOTH RANGES
 * The source resistors inside lna_fixture carry no temp= and stay at the
 * circuit temperature, and the noise factor is rescaled to 290 K afterwards.
 VEP emfp 0 dc 0 ac 0.5
 VEN emfn 0 dc 0 ac 0.5 180
-XHI vdd 0 vdd emfp emfn hinp hinn houtp houtn lna_fixture
-XLO vdd 0 0 emfp emfn linp linn loutp loutn lna_fixture
+VMODE modein 0 {vdd}
+XLNA vdd 0 modein emfp emfn inp inn outp outn lna_fixture
 
 .control
 set num_threads=1
@@ -21,17 +21,20 @@ set sqrnoise
 set wr_singlescale
 set wr_vecnames
 
+* HIGH RANGE
 * The last field keeps each device's share, which gives the source's.
-noise v(houtp,houtn) VEP lin 9 2.40e9 2.48e9 1
+noise v(outp,outn) VEP lin 9 2.40e9 2.48e9 1
 setplot previous
 let onoise_total = onoise_spectrum
-let onoise_source = onoise_r.xhi.rsp + onoise_r.xhi.rsn
+let onoise_source = onoise_r.xlna.rsp + onoise_r.xlna.rsn
 wrdata noise_hi.dat onoise_total onoise_source
 
-noise v(loutp,loutn) VEP lin 9 2.40e9 2.48e9 1
+* LOW RANGE
+alter VMODE dc=0
+noise v(outp,outn) VEP lin 9 2.40e9 2.48e9 1
 setplot previous
 let onoise_total = onoise_spectrum
-let onoise_source = onoise_r.xlo.rsp + onoise_r.xlo.rsn
+let onoise_source = onoise_r.xlna.rsp + onoise_r.xlna.rsn
 wrdata noise_lo.dat onoise_total onoise_source
 .endc
 .end

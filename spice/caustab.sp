@@ -29,8 +29,10 @@ XCORE gp gn sp sn lp ln outp outn rmid vdd vss vcas vcon vstr core
 
 * LOAD
 XLOAD vdd lp ln load_coil
-* Tank MIM is the resonating 1.25 pF less the output's own capacitance.
-XCTANK outp outn cap_cmim w=26u l=26u
+* Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
+* that both ranges have zero phase at 2.44 GHz.
+XCTANK outp outn cap_cmim w=26.6u l=26.6u
+XTRIM outp outn vstr vss tank_trim
 * Rpar midpoint to VDD, 5 pF
 XCMID1 rmid vdd cap_cmim w=41u l=41u
 XCMID2 rmid vdd cap_cmim w=41u l=41u

@@ -11,7 +11,15 @@ and every run of ss_hot_fastpass (res and cap bcs) near 8.64 to 8.73 dB.
 The input match also differs between the ranges at tt (S11 -20.5 dB high,
 -17.2 dB low), which points at reverse feedback from the output through the
 cascode and input Cgd, whose share changes with the output swing and so
-with the range. That explanation has not been checked by a run yet.
+with the range.
 
-No fix yet. The corners are the next step of the work, and the row stands in
-signoff/pending with its figure.
+A copy of the ac deck with 100 pF from each output to ground, which holds
+the outputs near AC ground, gives a step of 8.54 dB at both -40 and 85 C at
+tt, where the loaded deck gives 8.38 and 8.58 dB. The step's dependence on
+temperature and on the passives therefore comes from the output swing and
+not from the current division between the units.
+
+Most of the passive-corner part was the low range's tuning, mended by the
+tank trim (see the note on the low range's tuning). The step still spans
+0.42 dB over every corner, supply and temperature (runs/spread.md), against
+0.2 dB in the plan's spread budget.
