@@ -61,6 +61,36 @@ bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
 	cd build/bias && PDK=ihp-sg13g2 ngspice -b bias.sp > bias.log 2>&1 || { cat bias.log; exit 1; }
 	@grep -E '^[a-z_]+ = ' build/bias/bias.log
 
+# LAYOUT
+# The drawn core from layout/core.tcl, its extraction and a picture of it.
+# Magic exits 0 after some errors, so each output is removed first and
+# checked afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout pex layout-plot
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/core.log 2>&1 || { cat build/gds/core.log; exit 1; }
+	@test -s build/gds/core.gds || { cat build/gds/core.log; echo "layout: build/gds/core.gds was not written" >&2; exit 1; }
+
+pex: layout netlist
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core
+	@test -s build/extracted/core.spice || { echo "pex: build/extracted/core.spice was not written" >&2; exit 1; }
+
+layout-plot: layout
+	@mkdir -p build/plots
+	$(PYTHON_EXE) layout/plot.py build/gds/core.gds build/plots/core-layout.png
+
+# LAYOUT RULES
+# LU.b and the wide-metal spacing, measured on the drawn core by our own
+# script as well as by the kit's deck.
+PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUT_GDS ?= build/gds/core.gds
+.PHONY: layout-rules
+layout-rules:
+	$(PYTHON_EXE) tools/layout_rules.py $(LAYOUT_GDS)
+
 # TESTS
 tcltest:
 	tclsh tests/all.tcl
@@ -77,6 +107,7 @@ pending:
 
 test: netlist
 	$(MAKE) --no-print-directory tcltest
+	$(MAKE) --no-print-directory layout-rules
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -19,19 +19,33 @@ XCBN3 rfinn gfn cap_cmim w=41u l=41u
 XCBN4 rfinn gfn cap_cmim w=41u l=41u
 
 * INPUT COILS
-XLGP gfp gp gate_coil
-XLGN gfn gn gate_coil
-XLSP sp vss source_coil
-XLSN sn vss source_coil
+* The gate coil resonates the extracted gate capacitance.
+XLGP gfp gp gate_coil lcoil=6.7n
+XLGN gfn gn gate_coil lcoil=6.7n
+
+* SOURCE STRAPS AND COILS
+* Magic extracts no inductance, so each drawn strap is an explicit element
+* here, estimated from its length and width, and the lumped coil is reduced
+* by it so that the total stays 0.11 nH.
+LSTRAPP sp spl 5.3p
+RSTRAPP spl sps 0.27
+XLSP sps vss source_coil lcoil={0.11n-5.3p}
+LSTRAPN sn snl 6.8p
+RSTRAPN snl sns 0.32
+XLSN sns vss source_coil lcoil={0.11n-6.8p}
 
 * CORE
 XCORE gp gn sp sn lp ln outp outn rmid vdd vss vcas vcon vstr core
 
 * LOAD
-XLOAD vdd lp ln load_coil
+* The Rser wiring of the drawn array is not extracted. Its estimate sits
+* between the coil and the core, where it adds to Rser.
+XLOAD vdd lpc lnc load_coil
+RWIREP lpc lp 0.49
+RWIREN lnc ln 0.65
 * Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
 * that both ranges have zero phase at 2.44 GHz.
-XCTANK outp outn cap_cmim w=26.6u l=26.6u
+XCTANK outp outn cap_cmim w=25.1u l=25.1u
 XTRIM outp outn vstr vss tank_trim
 * Rpar midpoint to VDD, 5 pF
 XCMID1 rmid vdd cap_cmim w=41u l=41u

@@ -62,12 +62,4 @@ XRPP2 rpp rmid vss runit
 XRPN1 outn rpn vss runit
 XRPN2 rpn rmid vss runit
 
-* WIRE LOADS
-* Estimates until the core is drawn and extracted.
-CWOP outp vss 15f
-CWON outn vss 15f
-CWDP dp vss 20f
-CWDN dn vss 20f
-CWGP gp vss 10f
-CWGN gn vss 10f
 .ends core

@@ -12,8 +12,8 @@ T {LOW-RANGE TRIM} -60 -520 0 0 0.40 0.40 {}
 T {The five steered main cascodes of a half are off in the low range and load OUT with about 99 fF less than when on. Each switch puts that back, so both ranges tune alike.} -60 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
 model=cap_cmim
-w=8.5e-6
-l=8.5e-6
+w=7.8e-6
+l=7.8e-6
 m=1
 spiceprefix=X
 }
@@ -35,8 +35,8 @@ C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=vss}
 T {about 50 ohm on, which adds half a percent to the tank conductance; off, its drain junction leaves about 12 fF a side} -60 -105 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C2
 model=cap_cmim
-w=8.5e-6
-l=8.5e-6
+w=7.8e-6
+l=7.8e-6
 m=1
 spiceprefix=X
 }

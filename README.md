@@ -68,7 +68,11 @@ configuration in signoff/, then prints signoff/pending.
 | `netlist` | xschem netlists of the leaf cells into build/xschem |
 | `loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load (RU in ohms or `rppd_unit`) |
 | `typ MODE=hi` or `MODE=lo` | every bench at tt, 27 C, 1.2 V, with the rows of that range |
+| `layout` | draws the core from layout/core.tcl in Magic into build/gds/core.gds |
+| `pex` | extracts the drawn core with its capacitance into build/extracted/core.spice |
+| `layout-plot` | a picture of the drawn core, build/plots/core-layout.png |
 | `tcltest` | the tcltest suites of loadcalc and the measurement procedures |
+| `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
 | `test` | tcltest, signoff and the pending list, as CI runs it |
 | `clean` | removes build/ |
