@@ -88,14 +88,32 @@ layout-plot: layout
 PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUT_GDS ?= build/gds/core.gds
 .PHONY: layout-rules
-layout-rules:
+layout-rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py $(LAYOUT_GDS)
+
+# RECORDED SWEEPS
+# Outside CI. Each writes its record in runs/ with the commands behind it.
+LOWEST_POINT ?= ff_hot_lowv -40 1.08
+.PHONY: corners spread mismatch
+corners: netlist layout
+	tclsh tools/corners.tcl $(CONFIG) build/corners $(CORES) > build/corners.md
+	mv build/corners.md runs/corners.md
+
+spread: netlist layout
+	tclsh tools/record.tcl spread $(CONFIG) runs/spread.toml build/spread $(CORES) > build/spread.md
+	@echo "build/spread.md holds the table for runs/spread.md"
+
+mismatch: netlist layout
+	{ echo "## tt, 27 C, 1.2 V"; echo; tclsh tools/record.tcl mismatch $(CONFIG) tt 27 1.2 build/mismatch/tt $(CORES); \
+	  echo; echo "## Lowest-gain point ($(LOWEST_POINT))"; echo; \
+	  tclsh tools/record.tcl mismatch $(CONFIG) $(LOWEST_POINT) build/mismatch/lowest $(CORES); } > build/mismatch.md
+	@echo "build/mismatch.md holds the tables for runs/mismatch.md"
 
 # TESTS
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

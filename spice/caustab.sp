@@ -27,12 +27,12 @@ XLGN gfn gn gate_coil lcoil=6.7n
 * Magic extracts no inductance, so each drawn strap is an explicit element
 * here, estimated from its length and width, and the lumped coil is reduced
 * by it so that the total stays 0.11 nH.
-LSTRAPP sp spl 5.3p
-RSTRAPP spl sps 0.27
-XLSP sps vss source_coil lcoil={0.11n-5.3p}
-LSTRAPN sn snl 6.8p
-RSTRAPN snl sns 0.32
-XLSN sns vss source_coil lcoil={0.11n-6.8p}
+LSTRAPP sp spl 3.6p
+RSTRAPP spl sps 0.157
+XLSP sps vss source_coil lcoil={0.11n-3.6p}
+LSTRAPN sn snl 5.2p
+RSTRAPN snl sns 0.159
+XLSN sns vss source_coil lcoil={0.11n-5.2p}
 
 * CORE
 XCORE gp gn sp sn lp ln outp outn rmid vdd vss vcas vcon vstr core
@@ -41,8 +41,8 @@ XCORE gp gn sp sn lp ln outp outn rmid vdd vss vcas vcon vstr core
 * The Rser wiring of the drawn array is not extracted. Its estimate sits
 * between the coil and the core, where it adds to Rser.
 XLOAD vdd lpc lnc load_coil
-RWIREP lpc lp 0.49
-RWIREN lnc ln 0.65
+RWIREP lpc lp 0.39
+RWIREN lnc ln 0.38
 * Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
 * that both ranges have zero phase at 2.44 GHz.
 XCTANK outp outn cap_cmim w=25.1u l=25.1u

@@ -2,33 +2,53 @@
 
 The unit-resistor array has five columns of five rppd units (P N R N P) in
 a ring of dummies, so both Rser legs and the Rpar chain share one
-centroid. Each unit's two terminal bars get a Metal3 island through two
-rows of Via2, and each Rser column carries two straps of Metal4 and Metal5,
-one for its coil end (lp or ln) and one for its output end (outp or outn).
-The straps land through TopVia1 on four 5 um TopMetal1 buses that lie
-across the array, and each bus reaches the top edge on TopMetal1 with no
-further via. The extracted netlist carries capacitance only, so none of
-this resistance is in the simulated gain.
+centroid. Each terminal bar of a Rser unit gets a Metal1 plate reaching
+toward the body with one more row of Via1 beside the row in the unit
+itself, a Metal2 plate with three rows of Via2 and a Metal3 island. Each
+Rser column carries two straps of Metal4 and Metal5, 4.14 um wide, one
+for its coil end (lp or ln) and one for its output end (outp or outn), and
+each strap lands through TopVia1 on a TopMetal1 bus that lies across the
+array. The extracted netlist carries capacitance only, so none of this
+resistance is in the simulated gain.
 
-The first draw joined the straps with 3 um Metal5 buses above the array
-and brought each bus to its pin on a 1.8 um Metal4 tab. The 18 Via4 cuts
-under each tab were about 0.5 ohm alone, and a hand estimate put the
-whole leg near 2 ohm of wiring. The TopMetal1 buses replaced both.
+The buses are ordered outp, lp, ln and outn from the bottom. The N buses
+lie above the P buses, so the ln riser only has to clear the outn bus and
+the lp riser only the two N buses, and both stay over the array. Only
+outp has to go round all the others, on an 18 um riser at the right-hand
+edge. The P buses are 6 um tall and the N buses 4 um, which brings the two
+legs level. The pins are on the top edge:
 
-Estimate per leg, from a nodal model of the two columns (each strap a line
-fed by five equal units and drained evenly over its landing, the buses and
-risers as plain bars) with the kit's values in Magic's extraction table:
-0.088 ohm/sq on Metal2 to Metal5, 0.018 ohm/sq on TopMetal1, 9 ohm a cut
-for Via1 to Via4 and 2.2 ohm for TopVia1.
+| pin | x (um) |
+|---|---|
+| lp | 14.0 to 27.3 |
+| outn | 33.6 to 52.1 |
+| ln | 53.8 to 62.0 |
+| outp | 67.5 to 85.5 |
+
+## Estimate
+
+The estimate is a nodal model of the two columns of each leg between its
+pins. Each strap is a line fed by five equal units and drained evenly over
+its TopVia1 landing, and the buses and risers are plain bars. It uses the
+kit's values in Magic's extraction table (0.088 ohm/sq on Metal2 to
+Metal5, 0.018 ohm/sq on TopMetal1, 9 ohm a cut for Via1 to Via4 and
+2.2 ohm for TopVia1), with the cuts counted in build/gds/core.gds after
+`make layout`.
 
 | part | P leg | N leg |
 |---|---|---|
-| vias of the ten units (Via1 in the PCell 19, Via2 38 and Via3 27 at each end) | 0.21 ohm | 0.21 ohm |
-| straps and TopVia1 landings (20 cuts each) | 0.16 ohm | 0.15 ohm |
-| TopMetal1 buses and risers to the pins | 0.12 ohm | 0.29 ohm |
-| total, against 6.07 ohm of units | 0.49 ohm | 0.65 ohm |
+| vias of the ten units (Via1 38, Via2 57 and Via3 30 at each end) | 0.14 ohm | 0.14 ohm |
+| straps and TopVia1 landings (30 cuts for P, 20 for N) | 0.11 ohm | 0.16 ohm |
+| TopMetal1 buses and risers to the pins | 0.15 ohm | 0.08 ohm |
+| total, against 6.07 ohm of units | 0.39 ohm | 0.38 ohm |
 
-By the plan's 0.25 dB an ohm, this lowers the gain by about 0.12 and 0.16 dB
-and leaves 0.04 dB between the halves. The N buses are longer because their
-pins sit to the right of the P buses, which they must clear on the same
-layer.
+The first draw had 0.49 and 0.65 ohm. A tt copy of the ac deck from
+`signoff sim signoff/core.toml ac --corner tt` with 0.39 and 0.38 ohm in
+RWIREP and RWIREN, and the strap figures of the note on the source
+straps, gives 17.78 dB, against 17.60 dB with the old estimates on the
+same layout.
+
+The 0.2 ohm a leg that we aimed for is not reached. Via3 is limited to
+three rows on half a column, each strap lands on one bus only, and the
+second Via1 row is all that fits beside the unit's own row, because Magic
+places cuts on a fixed grid.

@@ -1,15 +1,20 @@
 # Source straps of the drawn core
 
 Each input device is four 18-finger segments in the row A B B A B A A B,
-which is common-centroid and its own mirror image with the halves swapped,
-so the segments sit at mirror-image distances from the two straps. The
-sources of each segment go up through Via1 to Via4 into a Metal5 band under
-a TopMetal1 band along the row, sp below the row's centre line and sn above
-it. Near the middle of the row each band lands through 24 TopVia2 cuts on a
-12 um TopMetal2 strap that runs down to its pin at the bottom edge. The sn
-strap crosses the sp band, so it is longer than the sp strap (11.5 against
-7 um). Magic extracts no inductance, so these figures must be added to the
-source coil at the top level.
+which is common-centroid and its own mirror image with the halves swapped.
+The source rail of each segment takes the lower 2.85 um of the fingers
+(seven Via1 a strip), and Metal3, Metal4 and Metal5 cover the whole rail.
+The P pad on Metal5 reaches down under the sp band and the N pad up under
+the sn band, each with four rows of TopVia1 (44 cuts a segment). The two
+TopMetal1 bands lie on either side of the rails' centre line, so the pads
+of both halves overlap the other band by the same 0.6 um.
+
+Each band lands through 36 TopVia2 cuts on an 18 um TopMetal2 strap that
+runs down to its pin at the bottom edge: sp on a TopMetal1 pad below its
+band, xc + 2 to xc + 20, and sn on a pad above its band, xc - 20 to
+xc - 2. The sn strap crosses the sp band, so it is longer. Magic extracts
+no inductance, so these figures must be added to the source coil at the
+top level.
 
 ## Estimate
 
@@ -23,34 +28,31 @@ and between two collinear pieces of the band the filament mutual inductance
 
 with a and b their lengths and g the gap. The band is cut at the segments,
 each section carrying the quarter of the current of every segment beyond
-it, and the band and strap are summed by their energy (L = sum of f_i f_j
-M_ij over the sections, f the signed share of the current). The band is
-taken as 3.55 um wide and 2 um thick (TopMetal1 over Metal5), the strap as
-12 um wide and 3 um thick (TopMetal2). The band and strap meet at right
-angles, which have no mutual inductance.
+it, and is drained evenly over the strap's width. The band and strap are
+summed by their energy (L = sum of f_i f_j M_ij over the sections, f the
+signed share of the current). The band is taken as 3.8 um wide and 2 um
+thick (TopMetal1), the strap as 18 um wide and 3 um thick (TopMetal2),
+from the band's centre line to the pin.
 
 Resistance uses the kit's values in Magic's extraction table (9 ohm a cut
 for Via1 to Via4, 2.2 for TopVia1, 1.1 for TopVia2, 0.018 ohm/sq on
-TopMetal1, 0.011 on TopMetal2, 0.088 on Metal5), with the cuts counted in
-build/gds/core.gds. The N segments reach their band through two Metal4
-jumpers beside the drain riser, with fewer Via3 and Via4 cuts.
+TopMetal1, 0.011 on TopMetal2), with the cuts counted in
+build/gds/core.gds after `make layout`.
 
 | part | sp | sn |
 |---|---|---|
-| band, segments 1.9, 22.3, 28.7 and 32.5 um from the strap (mirrored for sn) | 4.0 pH | 4.0 pH |
-| strap | 1.3 pH | 2.8 pH |
-| inductance | 5.3 pH | 6.8 pH |
-| via stacks of four segments, with the TopVia1 above each | 0.164 ohm | 0.211 ohm |
-| band | 0.053 ohm | 0.053 ohm |
-| TopVia2 landing and strap | 0.050 ohm | 0.056 ohm |
-| resistance | 0.27 ohm | 0.32 ohm |
+| band | 2.4 pH | 2.5 pH |
+| strap | 1.1 pH | 2.7 pH |
+| inductance | 3.6 pH | 5.2 pH |
+| via stacks of four segments (Via1 70, Via2 to Via4 114, TopVia1 44 each) | 0.104 ohm | 0.104 ohm |
+| band | 0.021 ohm | 0.021 ohm |
+| TopVia2 landing and strap | 0.033 ohm | 0.035 ohm |
+| resistance | 0.157 ohm | 0.159 ohm |
 
-Against the 0.11 nH source coil, the straps add 5 and 6% of its inductance
-and 1.6 and 1.9 times its 0.17 ohm of loss. A tt copy of the ac deck from
-`signoff run signoff/core.toml`, retuned as in the note on the extracted
-gain, with 0.05 ohm more in the sn coil alone changes the gain by 0.018 dB
-and the imbalance by 0.019 dB, so the difference between the halves does
-not matter.
+The first draw had 5.3 and 6.8 pH (with its band drained at one point) and
+0.27 and 0.32 ohm. The 0.12 ohm that we aimed for is not reached: two
+thirds of the resistance is in the via stacks, which the rail of one
+segment limits.
 
 For the top level, each source coil is reduced by its strap and gets the
-strap in series: 5.3 pH and 0.27 ohm for sp, 6.8 pH and 0.32 ohm for sn.
+strap in series: 3.6 pH and 0.16 ohm for sp, 5.2 pH and 0.16 ohm for sn.
