@@ -59,7 +59,7 @@ bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
 	set -- $(CORNER_LIBS); sed -e "s/mos_tt/$$1/; s/res_typ/$$2/; s/cap_typ/$$3/; s#\.\./build/xschem#../xschem#; 1a .temp $(TEMP)" \
 	  $(foreach p,$(BIAS_PARAMS),-e "s/^\.param $(firstword $(subst =, ,$(p)))=.*/.param $(p)/") bench/bias.sp > build/bias/bias.sp
 	cd build/bias && PDK=ihp-sg13g2 ngspice -b bias.sp > bias.log 2>&1 || { cat bias.log; exit 1; }
-	@grep -E '^[a-z_]+ = ' build/bias/bias.log
+	@grep -E '^[a-z_][a-z0-9_]* = ' build/bias/bias.log
 
 # LAYOUT
 # The drawn core from layout/core.tcl, its extraction and a picture of it.

@@ -1,7 +1,7 @@
 caustab bias testbench
 .param vdd=1.2
 .param mode=1
-.param rext=2.2k
+.param rext=1.24k
 .param crext=5p
 
 .lib cornerMOSlv.lib mos_tt
@@ -17,7 +17,8 @@ vout vcore out 0.03
 vmode mode 0 pwl(0 0 10u {vdd*mode})
 
 * REXT AND ITS PAD
-rext rext 0 {rext}
+vrext rext rextsense 0
+rext rextsense 0 {rext}
 cext rext 0 {crext}
 
 * BIAS BLOCKS
@@ -63,7 +64,7 @@ rclock clock 0 1k
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd#branch vig#branch vsensep#branch vcas vcon vstr ig dp @n.xpair.xm1.nsg13_lv_nmos[gm]
+save vdd#branch vig#branch vsensep#branch vrext#branch vcas vcon vstr ig dp rext xgm.pg xgm.d1 xgm.d2 @n.xpair.xm1.nsg13_lv_nmos[gm]
 tran 1n 50u 0 20n
 
 * FINAL VALUES
@@ -79,6 +80,15 @@ meas tran vstr_final avg vstr from=45u to=50u
 meas tran vgate_final avg ig from=45u to=50u
 meas tran vdrain_final avg dp from=45u to=50u
 meas tran gm_final avg @n.xpair.xm1.nsg13_lv_nmos[gm] from=45u to=50u
+meas tran vrext_final avg v(rext) from=45u to=50u
+meas tran irext_final avg vrext#branch from=45u to=50u
+
+* HEADROOM
+* Mirror gate and the drains of the unit and K devices, the tightest nodes
+* at ss_cold and 1.08 V.
+meas tran pg_v avg v(xgm.pg) from=45u to=50u
+meas tran unit_drain_v avg v(xgm.d1) from=45u to=50u
+meas tran k_drain_v avg v(xgm.d2) from=45u to=50u
 
 * RIPPLE
 meas tran iloop_max max iloop from=48u to=50u
@@ -115,11 +125,13 @@ let icore_ma=icore_final*1e3
 let vdrain=vdrain_final
 let gm_ms=gm_final*1e3
 let ig_ua=iloop_final*1e6
+let rext_v=vrext_final
+let irext_ua=irext_final*1e6
 let ripple_pct=100*(iloop_max-iloop_min)/iloop_final
 let step_ns=step_max*1e9
 let vcas=vcas_final
 let vcon=vcon_final
 let vstr=vstr_final
-print idd_ma vcas vcon vstr vg_replica icore_ma vdrain gm_ms ig_ua settle_us icore_settle_us ripple_pct step_ns
+print idd_ma vcas vcon vstr vg_replica icore_ma vdrain gm_ms ig_ua rext_v irext_ua pg_v unit_drain_v k_drain_v settle_us icore_settle_us ripple_pct step_ns
 .endc
 .end

@@ -3,14 +3,15 @@
 * lna_fixture adds the 50 ohm differential source in front of it.
 
 .subckt lna_loaded vdd vss modein inp inn outp outn
-.param rext_value=2.2k
+.param rext_value=1.24k
 
 * BIAS START POINT
 * Without a guess near the running state the operating point of the
 * self-biased loop fails gmin and source stepping at the cold corners and
 * falls back to a transient. Start-up itself is shown by the startup bench.
-.nodeset v(xdut.xbgm.pg)={vdd-0.62} v(xdut.xbgm.vn)=0.62 v(xdut.xbgm.vcb)=0.77
-.nodeset v(xdut.ig)=0.6 v(xdut.ic)=0.4 v(xdut.vcas)=0.95 v(xdut.xbdist.pd)={vdd-0.38}
+.nodeset v(xdut.xbgm.pg)={vdd-0.64} v(xdut.xbgm.vn)=0.43 v(xdut.xbgm.vcb)=0.64
+.nodeset v(rext)=0.1 v(xdut.xbgm.d1)=0.2 v(xdut.xbgm.d2)=0.24
+.nodeset v(xdut.ig)=0.53 v(xdut.ic)=0.43 v(xdut.vcas)=0.93 v(xdut.xbdist.pd)={vdd-0.36}
 
 * DUT
 XDUT inp inn outp outn mode rext vdd vss caustab

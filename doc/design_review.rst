@@ -5,7 +5,10 @@ The plan was read by reviewers who had no part in it, with the requirements
 and the locked limits beside it. They worked cases by hand and reported only
 faults they could show. Each case below changed the plan or the circuit, and
 each names the test or run that covers it. A second reading of the plan
-added C1 and C2.
+added C1 and C2. The first circuit was then measured one axis at a time and
+with mismatch left in one group of cells at a time, which added V1 to V5.
+The new bias architecture and the tank trim were then reviewed against the
+requirements before they landed, which added B1, B2 and T1.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,72 @@ added C1 and C2.
      - The startup bench also records bias_gm's own mirror current at a time
        step of 1 ns and its late ripple is held by a project row.
      - project row bias_ripple on the startup bench
+   * - V1
+     - The ac and noise benches built the two ranges as two instances, each
+       with its own mismatch draw, so the step compared two chips (sigma
+       0.52 dB over 10 samples at tt).
+     - serious
+     - One instance per bench, MODE altered between the analyses.
+     - step's sigma over 30 samples in runs/mismatch.md (0.053 dB before the
+       bias changes)
+   * - V2
+     - A part's high-range gain varied by sigma 0.43 dB over 10 samples at
+       tt, almost all from the bias cells, whose unit and replica devices
+       were single 5 um fingers with 0.1 V across REXT.
+     - serious
+     - Loop unit device and replica split into 12 and 13 input-device
+       fingers, one instance each, K device of twelve 0.2 um instances,
+       REXT 1.24 kohm with 0.11 V across it, long mirror units.
+     - project rows gain_3sigma (at most 0.45 dB over 30 samples at tt) and
+       gain_samples_lowest (at least 17 dB in all 30 samples at
+       ff_cold_slowpass, -40 C, 1.08 V); runs/mismatch.md
+   * - V3
+     - The low range peaked 30 MHz above the high range. The steered main
+       cascodes load OUT with about 99 fF less a half when off, and both
+       ranges sat on the inductive side of the tank, so the low range moved
+       three times as much with the MIM corner.
+     - serious
+     - A switched MIM trim on each output, on in the low range only, and the
+       tank MIM retuned to zero phase at 2.44 GHz. The ac bench prints each
+       range's output admittance and gain peak.
+     - gain_spread_lo_db goal; bout_hi_ms and bout_lo_ms of the ac bench
+   * - V4
+     - The high-range gain rose 0.88 dB from -40 to 85 C at ff and 0.26 to
+       0.44 dB from 1.08 to 1.32 V, from the input stage's fT and from a
+       bias loop and cascode line that followed the supply.
+     - serious
+     - The loop's temperature law blended by a K device longer than the
+       unit fingers. Loop cascodes 0.5 um long, and a cascode gate
+       generator that stays out of triode at 1.08 V.
+     - gain_spread_hi_db and gain_spread_lo_db goals; runs/spread.md split
+       by axis
+   * - V5
+     - Power was 8.82 mW at tt against 10 mW, and the fixes for V2 add
+       current.
+     - minor
+     - The added replica and loop current budgeted at 9.5 mW.
+     - power row (9.49 mW at tt and 1.2 V)
+   * - B1
+     - The gain floor and its temperature law rest on the threshold
+       difference between the 0.13 um unit fingers and the 0.2 um K device,
+       which no corner varies (61 to 82 mV from -40 to 85 C at every process
+       corner). The gain moves about 0.06 dB a millivolt, so 2 mV less would
+       put a part at ff_cold_slowpass, -40 C, 1.08 V below 17 dB.
+     - minor
+     - Not changed. The sensitivity is recorded here and in the note on the
+       bias architecture. The kit's corners hold the design, and nothing in
+       the kit can tell how far silicon moves that difference.
+     - gain_samples_lowest row (17.11 dB least of 30 samples)
+   * - B2
+     - With REXT shorted the core current reaches 4.9 times nominal at ff,
+       res bcs, -40 C and 1.32 V, against about three times at tt.
+     - minor
+     - Worst corner stated in the note on the bias architecture. The bound
+       is kept, since a shorted REXT is a board fault.
+     - bias block bench with rext=1, recorded by the review run
+   * - T1
+     - The note on the low range's tuning gave the schematic-core sizes of
+       the trim and tank MIMs only.
+     - minor
+     - Note updated with the extracted-core sizes.
+     - ac bench bout_hi_ms and bout_lo_ms

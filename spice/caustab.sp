@@ -45,8 +45,16 @@ RWIREP lpc lp 0.39
 RWIREN lnc ln 0.38
 * Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
 * that both ranges have zero phase at 2.44 GHz.
-XCTANK outp outn cap_cmim w=25.1u l=25.1u
+XCTANK outp outn cap_cmim w=25u l=25u
 XTRIM outp outn vstr vss tank_trim
+* WIRE LOADS
+* Estimates of the routes outside the drawn core, from its pins to the coils,
+* the tank MIM, the trim and the mixers.
+CWOP outp vss 10f
+CWON outn vss 10f
+CWGP gp vss 5f
+CWGN gn vss 5f
+
 * Rpar midpoint to VDD, 5 pF
 XCMID1 rmid vdd cap_cmim w=41u l=41u
 XCMID2 rmid vdd cap_cmim w=41u l=41u

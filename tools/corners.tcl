@@ -49,7 +49,7 @@ proc typical {folder} {
 
 # RUNS
 set rows [list signoff sim $config {*}$benches -j $jobs --out $out/rows]
-set extra [list signoff sim $config iip3 stability startup {*}$sweep -j $jobs --out $out/sweep]
+set extra [list signoff sim $config stability {*}$sweep -j $jobs --out $out/sweep]
 set current [list signoff sim $config {*}$benches --corner tt -j $jobs --samples 0 --out $out/tt]
 set schematic [list signoff sim $config {*}$benches --corner tt --schematic -j $jobs --samples 0 --out $out/tt_schematic]
 foreach command [list $rows $extra $current $schematic] {
@@ -63,9 +63,12 @@ puts "signoff's own spec/table.md of the run named above it, failures included.\
 puts "## Every row at its corners, supplies and temperatures\n"
 puts "`[join $rows]`\n"
 puts [string trim [readFile $out/rows/spec/table.md]]
-puts "\n## Two-tone, stability and start-up at every supply and temperature\n"
-puts "The rows of these benches name no supply or temperature, so this run adds"
-puts "every combination of -40, 27 and 85 C with 1.08, 1.2 and 1.32 V at each corner.\n"
+puts "\n## Stability at every supply and temperature\n"
+puts "The stability rows name no supply or temperature, so this run adds every"
+puts "combination of -40, 27 and 85 C with 1.08, 1.2 and 1.32 V at each corner."
+puts "The two-tone and start-up benches run at the five corners' own supply and"
+puts "temperature only, because one run takes four to five minutes and all 225"
+puts "points would take about 35 CPU hours.\n"
 puts "`[join $extra]`\n"
 puts [string trim [readFile $out/sweep/spec/table.md]]
 

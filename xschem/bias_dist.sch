@@ -17,8 +17,8 @@ C {opin.sym} -400 -40 0 0 {name=p10 lab=vstr}
 T {INPUT-GATE REPLICA} -60 -520 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1
 l=0.13e-6
-w=5e-6
-ng=1
+w=60e-6
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -27,8 +27,8 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=ig}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vcas}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=xr}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {cascode replica, one 5 um finger} -60 -255 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M2
+T {cascode near the core cascode density} -60 -255 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M2[12:0]
 l=0.13e-6
 w=5e-6
 ng=1
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=xr}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=ig}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=vss}
-T {one finger of the 72-finger input device} -60 -105 0 0 0.25 0.25 {}
+T {input-device fingers, one instance each as in layout} -60 -105 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C1
 model=cap_cmim
 w=30e-6
@@ -75,9 +75,9 @@ C {lab_pin.sym} 700 -330 0 1 {name=l13 lab=ig}
 C {lab_pin.sym} 700 -270 0 1 {name=l14 lab=vgn}
 T {CASCODE GATE} 740 -520 0 0 0.40 0.40 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M3
-l=0.5e-6
-w=20e-6
-ng=4
+l=2e-6
+w=80e-6
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -87,8 +87,8 @@ C {lab_pin.sym} 780 -400 0 0 {name=l16 lab=pd}
 C {lab_pin.sym} 820 -370 0 1 {name=l17 lab=pd}
 C {lab_pin.sym} 820 -400 0 1 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M4
-l=0.5e-6
-w=80e-6
+l=2e-6
+w=160e-6
 ng=16
 m=1
 model=sg13_lv_pmos
@@ -98,9 +98,9 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l20 lab=pd}
 C {lab_pin.sym} 1220 -370 0 1 {name=l21 lab=vcas}
 C {lab_pin.sym} 1220 -400 0 1 {name=l22 lab=vdd}
-T {undegenerated and wide for headroom below vcas at 1.08 V} 1140 -355 0 0 0.25 0.25 {}
+T {wide and undegenerated, 0.1 V below VDD at ss_cold and 1.08 V} 1140 -355 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M5
-l=1e-6
+l=12e-6
 w=5e-6
 ng=1
 m=1
@@ -111,8 +111,9 @@ C {lab_pin.sym} 820 -180 0 1 {name=l23 lab=pd}
 C {lab_pin.sym} 780 -150 0 0 {name=l24 lab=ic}
 C {lab_pin.sym} 820 -120 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 820 -150 0 1 {name=l26 lab=vss}
+T {long, its drain follows VDD} 740 -105 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -150 0 0 {name=M6
-l=1e-6
+l=12e-6
 w=5e-6
 ng=1
 m=1
@@ -125,7 +126,7 @@ C {lab_pin.sym} 570 -120 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 570 -150 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -250 0 0 {name=M7
 l=0.13e-6
-w=5e-6
+w=1.05e-6
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -135,10 +136,10 @@ C {lab_pin.sym} 1220 -280 0 1 {name=l31 lab=vcas}
 C {lab_pin.sym} 1180 -250 0 0 {name=l32 lab=vcas}
 C {lab_pin.sym} 1220 -220 0 1 {name=l33 lab=y}
 C {lab_pin.sym} 1220 -250 0 1 {name=l34 lab=vss}
-T {cascode finger near the core density} 1140 -205 0 0 0.25 0.25 {}
+T {cascode finger at the core cascode density} 1140 -205 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1220 -100 0 0 {name=R3
 w=1e-6
-l=28e-6
+l=150e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -147,7 +148,7 @@ m=1
 }
 C {lab_pin.sym} 1220 -130 0 1 {name=l35 lab=y}
 C {lab_pin.sym} 1220 -70 0 1 {name=l36 lab=vss}
-T {input drain 0.3 V at ss_cold, 0.4 V at tt} 1240 -60 0 0 0.25 0.25 {}
+T {input drain 0.35 V at ss_cold, 0.4 V at tt} 1240 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=C2
 model=cap_cmim
 w=80e-6

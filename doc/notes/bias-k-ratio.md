@@ -9,3 +9,6 @@ nominal factor of four. A 1% mirror error then moved the current by about
 Fix: K = 8 (eight fingers). The open-loop ratio starts near 3.7 and crosses
 1 with a slope of about -0.6 per unit of ln I, so a 1% error moves the
 current by under 2%. REXT rose to 2.3 kohm for the same current.
+
+The sizes above are those of the first-cut bias. The note on the second
+bias architecture gives the present ones.

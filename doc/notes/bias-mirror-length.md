@@ -8,3 +8,6 @@ cascode node came out 60 mV higher than intended.
 
 Fix: the two devices of that mirror are 1 um long. They are not replicas of
 anything in the core, so their length is free.
+
+The sizes above are those of the first-cut bias. The note on the second
+bias architecture gives the present ones.

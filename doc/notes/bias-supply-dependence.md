@@ -15,3 +15,6 @@ sit at nearly the same drain voltage (about 0.15 V), so their DIBL cancels
 instead of having to be suppressed. The loop current now moves from 44.9 to
 46.4 uA over the supply range at tt, and the core current from 3.32 to
 3.48 mA.
+
+The sizes above are those of the first-cut bias. The note on the second
+bias architecture gives the present ones.
