@@ -37,7 +37,7 @@ loadcalc:
 
 # TYPICAL CORNER
 # Every bench at tt, 27 C and 1.2 V, with the rows of one range.
-typ: netlist
+typ: netlist layout
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j $(CORES) --out build/typ > build/typ.log 2>&1 || { cat build/typ.log; exit 1; }
 	@echo "caustab at tt, 27 C, 1.2 V, $(MODE) range (signoff sim, schematic)"
@@ -93,7 +93,7 @@ layout-rules: layout
 
 # RECORDED SWEEPS
 # Outside CI. Each writes its record in runs/ with the commands behind it.
-LOWEST_POINT ?= ff_hot_lowv -40 1.08
+LOWEST_POINT ?= ff_cold_slowpass -40 1.08
 .PHONY: corners spread mismatch
 corners: netlist layout
 	tclsh tools/corners.tcl $(CONFIG) build/corners $(CORES) > build/corners.md

@@ -40,7 +40,8 @@ requirements before they landed, which added B1, B2 and T1.
      - serious
      - A short, wide source strap, its estimated inductance taken from the
        lumped coil. Rser leg wiring counts inside Rser.
-     - layout (not built yet, listed in signoff/pending)
+     - gain on the extracted core (signoff/core.toml); the strap and Rser
+       wiring estimates in their notes
    * - R4
      - The beta multiplier can ring or oscillate near 100 MHz with the REXT
        pad capacitance, which no AC bench sees.
@@ -53,7 +54,8 @@ requirements before they landed, which added B1, B2 and T1.
      - Kind models runs no DRC or LVS, so a broken drawn core would pass.
      - serious
      - The drawn core gets its own configuration of kind analog.
-     - signoff/core.toml (not built yet, listed in signoff/pending)
+     - drc, lvs and pex of signoff/core.toml; the layout fault (an Rser
+       unit left open, caught by lvs)
    * - R6
      - The low range carries the high range's spread plus the step's own
        variation and can exceed 1.5 dB.
@@ -97,7 +99,8 @@ requirements before they landed, which added B1, B2 and T1.
        current.
      - minor
      - Source degeneration of the PMOS mirror.
-     - bias block bench with REXT shorted, outside CI (2.6 times nominal)
+     - bias block bench with REXT shorted, outside CI (3.1 times nominal
+       at tt, 4.9 times at the worst corner, see B2)
    * - C1
      - Magic extracts no inductance, so once the core is drawn and the lumped
        source coil is reduced by the strap's share, every extracted run
@@ -106,7 +109,8 @@ requirements before they landed, which added B1, B2 and T1.
      - serious
      - Add the strap's estimated inductance as an explicit element in series
        with the reduced coil wherever the extracted core is simulated.
-     - not built yet (layout), listed in signoff/pending
+     - strap elements of 3.6 and 5.2 pH in the top level, in series with
+       the reduced source coils; gain rows on the extracted core
    * - C2
      - A bias loop oscillating at 100 MHz can stay inside the 2% band of the
        total supply current, since bias_gm draws little of it.

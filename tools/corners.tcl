@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Every bench at every corner, supply and temperature, with signoff sim, as a
-# markdown record; the typical corner on the schematic and on what is current
-# side by side.
+# markdown record; the typical corner with the core's schematic and with the
+# drawn core side by side.
 #
 #   tclsh tools/corners.tcl CONFIG OUT JOBS > runs/corners.md
 
@@ -13,12 +13,21 @@ if {[llength $argv] != 3 || ![string is integer -strict $jobs] || $jobs < 1} {
 set benches {ac noise iip3 power stability startup}
 set sweep {--at temp=-40,27,85 --at vdd=1.08,1.2,1.32}
 
+# signoff sim exits 1 when a row is missed, which is a result to record.
+# Any other failure, or a run that leaves no table, stops the record.
 proc run {command} {
     puts stderr "running: [join $command]"
-    if {[catch {exec {*}$command 2>@1} output]} {
-        error "failed: [join $command]\n[lindex [split $output \n] end]"
+    set out [lindex $command [expr {[lsearch $command --out] + 1}]]
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
+                || ![file isfile $out/spec/table.md]} {
+            error "failed: [join $command]\n[lindex [split $output \n] end]"
+        }
+        return "missed"
     }
-    return $output
+    return "met"
 }
 
 proc readFile {path} {
@@ -52,8 +61,8 @@ set rows [list signoff sim $config {*}$benches -j $jobs --out $out/rows]
 set extra [list signoff sim $config stability {*}$sweep -j $jobs --out $out/sweep]
 set current [list signoff sim $config {*}$benches --corner tt -j $jobs --samples 0 --out $out/tt]
 set schematic [list signoff sim $config {*}$benches --corner tt --schematic -j $jobs --samples 0 --out $out/tt_schematic]
-foreach command [list $rows $extra $current $schematic] {
-    run $command
+foreach name {rows extra current schematic} {
+    set verdict($name) [run [set $name]]
 }
 
 # RECORD
@@ -62,6 +71,7 @@ puts "Made by `make corners` (tools/corners.tcl) with signoff sim. Each table is
 puts "signoff's own spec/table.md of the run named above it, failures included.\n"
 puts "## Every row at its corners, supplies and temperatures\n"
 puts "`[join $rows]`\n"
+puts "Every row met: [expr {$verdict(rows) eq "met" ? "yes" : "no"}].\n"
 puts [string trim [readFile $out/rows/spec/table.md]]
 puts "\n## Stability at every supply and temperature\n"
 puts "The stability rows name no supply or temperature, so this run adds every"
@@ -70,21 +80,24 @@ puts "The two-tone and start-up benches run at the five corners' own supply and"
 puts "temperature only, because one run takes four to five minutes and all 225"
 puts "points would take about 35 CPU hours.\n"
 puts "`[join $extra]`\n"
+puts "Every row met: [expr {$verdict(extra) eq "met" ? "yes" : "no"}].\n"
 puts [string trim [readFile $out/sweep/spec/table.md]]
 
-puts "\n## Typical corner, schematic and current netlist\n"
+puts "\n## Typical corner, schematic and drawn core\n"
+puts "The top level is tuned for the core as drawn, so the schematic core runs"
+puts "detuned here; the difference is the layout's cost at this tuning.\n"
 puts "`[join $schematic]`\n"
 puts "`[join $current]`\n"
 set before [typical $out/tt_schematic]
 set after [typical $out/tt]
-puts "| row | schematic | current | netlist | difference | unit |"
-puts "|---|---|---|---|---|---|"
+puts "| row | schematic core | drawn core | difference | unit |"
+puts "|---|---|---|---|---|"
 dict for {row entry} $before {
     lassign $entry value unit
     if {![dict exists $after $row]} {
         error "row $row is missing from the current run"
     }
-    lassign [dict get $after $row] now unitNow netlist
-    puts [format "| %s | %.4g | %.4g | %s | %+.3g | %s |" $row $value $now $netlist \
+    set now [lindex [dict get $after $row] 0]
+    puts [format "| %s | %.4g | %.4g | %+.3g | %s |" $row $value $now \
             [expr {$now - $value}] $unit]
 }

@@ -17,8 +17,12 @@ if {[lindex $argv 0] ni {spread mismatch} || ![string is integer -strict $jobs] 
 # Returns a dict from run label to a dict of figures, or, for a mismatch
 # run, to a dict of {low high sigma} lists.
 proc sim {command} {
-    if {[catch {exec {*}$command 2>@1} output]} {
-        error "signoff sim failed: [lindex [split $output \n] end]"
+    # signoff sim exits 1 when a row is missed, which is a result here.
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
+            error "signoff sim failed: [lindex [split $output \n] end]"
+        }
     }
     set runs {}
     foreach line [split $output \n] {

@@ -9,7 +9,13 @@ unit, which is the gain stabilization technique: the two resistors pull
 the tank Q in opposite directions, so the gain at 2.44 GHz has no
 first-order dependence on the sheet resistance. The MODE pin steers five
 of the eight cascode units a side to VDD for a low range about 8.5 dB down,
-with the input match and the load unchanged.
+with the input match and the load unchanged. A switched MIM trim on each
+output puts back the capacitance of the steered cascodes, so both ranges
+tune alike.
+
+The core (the pair, the sixteen cascode units and the unit-resistor array)
+is drawn in Magic Tcl and simulated after extraction. The bias cells, the
+trim, the MIM capacitors and the coils stay schematic.
 
 ```
              VDD ──────────┬──────────────┬───────────────── VDD
@@ -26,40 +32,60 @@ with the input match and the load unchanged.
                                          VSS     VSS
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from `signoff run signoff/caustab.toml` on the
-schematic (the core is not drawn yet) at tt, 27 C and 1.2 V, except where a
-row says otherwise.
+Every figure comes from signoff sim on the drawn core, extracted with its
+capacitance only, with the bias cells, the trim and the top level as
+schematics. Typical is tt, 27 C and 1.2 V. The worst case is over the five
+corners at every combination of -40, 27 and 85 C with 1.08, 1.2 and 1.32 V
+where the row has them. Both columns come from `make corners`
+(runs/corners.md), except the mismatch rows, which come from `make mismatch`
+(runs/mismatch.md), and the spread, from `make spread` (runs/spread.md).
 
-| figure | result | limit |
-|---|---|---|
-| gain, high range | 18.43 dB | at least 17 dB |
-| gain, low range | 9.99 dB | |
-| step between ranges | 8.44 dB | 9 plus or minus 1.5 dB |
-| noise figure, high range | 2.52 dB | at most 4.5 dB, stretch 3 dB |
-| worst S11, 2.40 to 2.48 GHz, high and low range | -20.5 and -17.2 dB | at most -7 dB |
-| two-tone IIP3, high range | -4.4 dBm | at least -14 dBm |
-| power at 1.2 V, bias included | 8.82 mW | at most 10 mW |
-| least Rollett K, 0.1 to 10 GHz, high and low range | 18.3 and 130 | at least 1 |
-| least common-mode K, worse range | 17.7 | at least 1 (our own row) |
-| supply current after the start-up ramp | 7.35 mA, settled by the end of the ramp | settled within 20 us |
-| gain imbalance between halves, 10 mismatch samples | 0.30 dB at worst | at most 0.5 dB |
-| gain spread over every corner, supply and temperature, high range | 1.33 dB | at most 1.5 dB |
-| gain spread over every corner, supply and temperature, low range | 1.55 dB, not met | at most 1.5 dB |
+| figure | typical | worst case | limit |
+|---|---|---|---|
+| gain, high range | 17.82 dB | 17.36 dB | at least 17 dB |
+| gain, low range | 9.31 dB | 8.89 dB | |
+| step between ranges | 8.52 dB | 8.40 to 8.67 dB | 9 plus or minus 1.5 dB |
+| gain spread, high and low range | | 0.65 and 0.58 dB | at most 1.5 dB, stretch 0.9 dB |
+| noise figure, high range | 2.50 dB | 2.86 dB | at most 4.5 dB, stretch 3 dB at typical |
+| worst S11, 2.40 to 2.48 GHz, high and low range | -21.3 and -18.0 dB | -16.3 and -14.2 dB | at most -7 dB |
+| two-tone IIP3, high range | -3.3 dBm | -3.9 dBm | at least -14 dBm |
+| power at 1.2 V, bias included | 9.49 mW | | at most 10 mW |
+| least Rollett K, 0.1 to 10 GHz, high and low range | 18.3 and 84.8 | 14.1 and 76.9 | at least 1 |
+| least common-mode K, worse range | 15.3 | 11.6 | at least 1 (our own row) |
+| supply settling after the 10 us ramp | 0.04 us, 7.91 mA | 2.91 us (ss_cold) | within 20 us |
+| gain imbalance between halves, 10 mismatch samples at tt | | 0.046 dB | at most 0.5 dB |
+| high-range gain, sigma over 30 mismatch samples at tt | 0.134 dB | | at most 0.15 dB (our own row) |
+| high-range gain, least of 30 samples at ff_cold_slowpass, -40 C, 1.08 V | | 17.10 dB | at least 17 dB (our own row) |
 
-The low-range spread and the model's agreement are open and listed in
-signoff/pending, with every part that is not built yet.
+The worst K figures include a sweep of the stability bench over every
+supply and temperature (runs/corners.md). On the core's own configuration,
+`signoff run signoff/core.toml` finds no DRC error and an LVS match, and its
+gain row reads 17.82, 17.83 and 17.56 dB at tt, ss_cold and ff_hot_lowv.
+
+With the core as a schematic and the same top level, the typical gain reads
+16.79 dB (runs/corners.md). The top level is tuned for the drawn core, whose
+gate and cascode nodes carry more capacitance, so that schematic figure is
+detuned and not a design point. The note on the core layout's gain takes
+the layout's cost apart net by net.
+
+The model's agreement, the sheet-resistance sweep and the datasheet are not
+built yet. They are listed in signoff/pending, with a 'tool:' row on the
+core's gain row (signoff fails it because the bias cells have no layout,
+though the row's figures are met).
 
 ## Getting started
 
     make typ MODE=hi
     make test
 
-`make typ` netlists the schematics and runs every bench at tt, 27 C and
-1.2 V, then prints the rows of the chosen range with signoff's verdict on
-each. `make test` runs the tcltest suites, then `signoff run` on each
-configuration in signoff/, then prints signoff/pending.
+`make typ` netlists the schematics, draws the core and runs every bench at
+tt, 27 C and 1.2 V, then prints the rows of the chosen range with signoff's verdict on
+each. `make test` runs the tcltest suites and our own layout-rule script, then
+`signoff run` on each configuration in signoff/, then prints
+signoff/pending. On 8 cores the whole of it takes about 25 minutes, most of
+it the planted start-up fault, whose stuck loop makes slow transients.
 
 ## Make targets
 
@@ -71,16 +97,22 @@ configuration in signoff/, then prints signoff/pending.
 | `layout` | draws the core from layout/core.tcl in Magic into build/gds/core.gds |
 | `pex` | extracts the drawn core with its capacitance into build/extracted/core.spice |
 | `layout-plot` | a picture of the drawn core, build/plots/core-layout.png |
-| `tcltest` | the tcltest suites of loadcalc and the measurement procedures |
+| `bias` | the bias cells alone on the core's leaf cells, with CORNER_LIBS, TEMP and BIAS_PARAMS set by hand |
+| `tcltest` | the tcltest suites of loadcalc, the measurement procedures and the layout-rule script |
 | `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
-| `test` | tcltest, signoff and the pending list, as CI runs it |
+| `test` | tcltest, layout-rules, signoff and the pending list, as CI runs it |
+| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (about 17 minutes on 8 cores) |
+| `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
+| `mismatch` | 30 mismatch samples at tt and at the lowest-gain point (LOWEST_POINT), into build/mismatch.md for runs/mismatch.md |
 | `clean` | removes build/ |
 
 ## Tools
 
-The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, make, the IHP
-SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`. signoff is
+The project needs ngspice 45, xschem, Magic, tclsh 8.6 with tcllib, make,
+a Python with the klayout module ($PYTHON_EXE, by default
+/opt/eda/bin/python) for tools/layout_rules.py, the IHP SG13G2 kit under
+$PDK_ROOT and the sign-off command `signoff`. signoff is
 the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in signoff/pending, which CI prints.
@@ -92,5 +124,5 @@ list in signoff/pending, which CI prints.
 | RFIN_P, RFIN_N | input | RF input, 50 ohm differential, DC-blocked on chip |
 | OUT_P, OUT_N | output | differential output to the mixers' switch-quad gates, DC level VDD less about 30 mV |
 | MODE | input | 1 selects the high range, 0 the low range; a weak pull-up holds an open pin high |
-| REXT | analog | off-chip 2.2 kohm precision resistor to VSS that sets the bias; pad and board capacitance up to 20 pF (checked with the bias block bench at ss_cold and ff_hot_lowv) |
+| REXT | analog | off-chip 1.24 kohm 0.1% resistor to VSS that sets the bias (0.11 V across it); pad and board capacitance up to 20 pF (checked with the bias block bench at ss_cold and ff_hot_lowv) |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 85 C |
