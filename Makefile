@@ -66,6 +66,7 @@ bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
 # Magic exits 0 after some errors, so each output is removed first and
 # checked afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
 .PHONY: layout pex layout-plot
 layout:
 	@mkdir -p build/gds
@@ -85,7 +86,6 @@ layout-plot: layout
 # LAYOUT RULES
 # LU.b and the wide-metal spacing, measured on the drawn core by our own
 # script as well as by the kit's deck.
-PYTHON_EXE ?= /opt/eda/bin/python
 LAYOUT_GDS ?= build/gds/core.gds
 .PHONY: layout-rules
 layout-rules: layout

@@ -72,8 +72,9 @@ the layout's cost apart net by net.
 
 The model's agreement, the sheet-resistance sweep and the datasheet are not
 built yet. They are listed in signoff/pending, with a 'tool:' row on the
-core's gain row (signoff fails it because the bias cells have no layout,
-though the row's figures are met).
+core's gain row: signoff holds a row of kind analog to the schematic
+until every cell in its bench is drawn, and the plan draws the core alone,
+so the row fails although its runs on the extracted core meet it.
 
 ## Getting started
 
