@@ -5,6 +5,11 @@ caustab start-up bench
 .include $ROOT/bench/fixture.sp
 
 .param vdd=1.2
+* KLU in place of SPARSE: a loop stuck near zero current (the start-up
+* fault at ss_cold, -40 C) needs 43 k Newton iterations for the first 20 us
+* with KLU against 69 k with SPARSE, which halves that run; a healthy start
+* moves by 0.001 us. Not for .noise (KLU breaks it), so only in this deck.
+.options klu
 
 * SUPPLY RAMP
 VDD vdd 0 pwl(0 0 10u {vdd})
