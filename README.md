@@ -85,8 +85,9 @@ so the row fails although its runs on the extracted core meet it.
 tt, 27 C and 1.2 V, then prints the rows of the chosen range with signoff's verdict on
 each. `make test` runs the tcltest suites and our own layout-rule script, then
 `signoff run` on each configuration in signoff/, then prints
-signoff/pending. On 8 cores the whole of it takes about 25 minutes, most of
-it the planted start-up fault, whose stuck loop makes slow transients.
+signoff/pending. On 8 cores the whole of it took 20 minutes 50 seconds
+(`bash .ci/run` on a clean clone, 2026-12-24), most of it the start-up and
+two-tone transients and the planted start-up fault's rerun.
 
 ## Make targets
 
