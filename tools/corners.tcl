@@ -13,21 +13,18 @@ if {[llength $argv] != 3 || ![string is integer -strict $jobs] || $jobs < 1} {
 set benches {ac noise iip3 power stability startup}
 set sweep {--at temp=-40,27,85 --at vdd=1.08,1.2,1.32}
 
-# signoff sim exits 1 when a row is missed, which is a result to record.
-# Any other failure, or a run that leaves no table, stops the record.
+source [file join [file dirname [info script]] sim.tcl]
+
+# A missed row is a result; a missed run that leaves no table stops the
+# record.
 proc run {command} {
     puts stderr "running: [join $command]"
     set out [lindex $command [expr {[lsearch $command --out] + 1}]]
-    set status [catch {exec {*}$command 2>@1} output options]
-    if {$status != 0} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
-                || ![file isfile $out/spec/table.md]} {
-            error "failed: [join $command]\n[lindex [split $output \n] end]"
-        }
-        return "missed"
+    lassign [signoffSim $command] verdict output
+    if {$verdict eq "missed" && ![file isfile $out/spec/table.md]} {
+        error "failed: [join $command]\n[lindex [split $output \n] end]"
     }
-    return "met"
+    return $verdict
 }
 
 proc readFile {path} {

@@ -13,17 +13,13 @@ if {[lindex $argv 0] ni {spread mismatch} || ![string is integer -strict $jobs] 
     exit 2
 }
 
+source [file join [file dirname [info script]] sim.tcl]
+
 # SIM RUN
 # Returns a dict from run label to a dict of figures, or, for a mismatch
 # run, to a dict of {low high sigma} lists.
 proc sim {command} {
-    # signoff sim exits 1 when a row is missed, which is a result here.
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
-            error "signoff sim failed: [lindex [split $output \n] end]"
-        }
-    }
+    lassign [signoffSim $command] verdict output
     set runs {}
     foreach line [split $output \n] {
         if {![regexp {^ac (.+?): (.+)$} $line -> label figures]} {
