@@ -70,11 +70,11 @@ gate and cascode nodes carry more capacitance, so that schematic figure is
 detuned and not a design point. The note on the core layout's gain takes
 the layout's cost apart net by net.
 
-The model's agreement, the sheet-resistance sweep and the datasheet are not
-built yet. They are listed in signoff/pending, with a 'tool:' row on the
-core's gain row: signoff holds a row of kind analog to the schematic
-until every cell in its bench is drawn, and the plan draws the core alone,
-so the row fails although its runs on the extracted core meet it.
+The core's own configuration lists only the drawn core and the leaf cells
+under it, and its ac deck includes the netlists of the cells that stay
+schematic, so signoff judges its gain row on the extracted core. The
+model's agreement, the sheet-resistance sweep and the datasheet are not
+built yet. They are listed in signoff/pending.
 
 ## Getting started
 
