@@ -69,6 +69,30 @@ test loadcalc-number-1 {SI suffixes scale the mantissa} -body {
     set matches
 } -result {1 1 1 1 1 1 1 1}
 
+test loadcalc-number-2 {a unit may follow the suffix, in any case} -body {
+    set matches {}
+    foreach {text unit value} {3.0nH H 3e-9 2.44GHz Hz 2.44e9 90ohm ohm 90 1megHZ Hz 1e6
+            10mOhm ohm 0.01 7H H 7} {
+        lappend matches [within [loadcalc::number $text $unit] $value [expr {1e-12 * $value}]]
+    }
+    set matches
+} -result {1 1 1 1 1 1}
+
+test loadcalc-number-3 {a unit that is not the quantity's own is refused} -body {
+    set messages {}
+    foreach {text unit} {3.0nF H 2.44GHzz Hz 90ohms ohm 11x "" 3.0n-H H nH H} {
+        lappend messages [catch {loadcalc::number $text $unit}]
+    }
+    set messages
+} -result {1 1 1 1 1 1}
+
+test loadcalc-number-4 {the receiver team's line with units solves as the plain one} -body {
+    set plain [loadcalc::solve [loadcalc::parse {L=3.0n Q=11 F0=2.44e9 RL=90 RU=100}]]
+    set units [loadcalc::solve [loadcalc::parse {L=3.0nH Q=11 F0=2.44GHz RL=90ohm RU=100ohm}]]
+    list [within [dict get $units n_p] [dict get $plain n_p] 1e-12] \
+            [within [dict get $units n_s] [dict get $plain n_s] 1e-12]
+} -result {1 1}
+
 # PAPER CASE
 test loadcalc-paper-1 {3.75 nH at 2 GHz gives n_p 2.50 and n_s 0.136 within 2%} -body {
     set result [loadcalc::solve [loadcalc::parse {L=3.75n Q=11 F0=2e9 RL=90 RU=100}]]
@@ -169,6 +193,8 @@ set garbled {
     unknown       {L=3.0n Q=11 F0=2.44e9 RL=90 RU=100 C=1p}
     repeated      {L=3.0n Q=11 F0=2.44e9 RL=90 RU=100 L=3.0n}
     notNumber     {L=3.0x Q=11 F0=2.44e9 RL=90 RU=100}
+    wrongUnit     {L=3.0nF Q=11 F0=2.44e9 RL=90 RU=100}
+    unitOnQ       {L=3.0n Q=11ohm F0=2.44e9 RL=90 RU=100}
     emptyValue    {L= Q=11 F0=2.44e9 RL=90 RU=100}
     noEquals      {L 3.0n Q=11 F0=2.44e9 RL=90 RU=100}
     negative      {L=3.0n Q=-11 F0=2.44e9 RL=90 RU=100}

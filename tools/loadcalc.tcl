@@ -2,15 +2,24 @@
 namespace eval loadcalc {
     variable here [file dirname [file normalize [info script]]]
     variable keys {L Q F0 RL RU}
+    variable units {L H Q "" F0 Hz RL ohm RU ohm}
     variable scanSteps 20000
     variable bisectSteps 200
 }
 
 # NUMBERS WITH SI SUFFIXES
-proc loadcalc::number {text} {
-    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[fpnumkg])?$}
-    if {![regexp -nocase $pattern $text -> mantissa suffix]} {
+# As in ngspice, a unit may follow the scale suffix (3.0nH, 2.44GHz, 90ohm).
+# Only the quantity's own unit is taken, so 3.0nF for an inductance is refused.
+proc loadcalc::number {text {unit ""}} {
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[fpnumkg])?([a-z]*)$}
+    if {![regexp -nocase $pattern $text -> mantissa suffix trailer]} {
         error "not a number: \"$text\""
+    }
+    if {$trailer ne "" && [string tolower $trailer] ne [string tolower $unit]} {
+        if {$unit eq ""} {
+            error "not a number: \"$text\""
+        }
+        error "not a number in $unit: \"$text\""
     }
     set scale [dict get {
         "" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9
@@ -25,6 +34,7 @@ proc loadcalc::number {text} {
 # ARGUMENTS
 proc loadcalc::parse {arguments} {
     variable keys
+    variable units
     set result {}
     foreach word $arguments {
         if {![regexp {^([^=]+)=(.*)$} $word -> key text]} {
@@ -40,7 +50,7 @@ proc loadcalc::parse {arguments} {
             dict set result RU [unitResistance $text]
             continue
         }
-        set value [number $text]
+        set value [number $text [dict get $units $key]]
         if {$value <= 0} {
             error "$key must be positive, got \"$text\""
         }
