@@ -187,3 +187,12 @@ requirements before they landed, which added B1, B2 and T1.
      - minor
      - Note updated with the extracted-core sizes.
      - ac bench bout_hi_ms and bout_lo_ms
+   * - V6
+     - The core's own configuration listed bias_gm, bias_dist and tank_trim
+       with no layout, which holds its gain row to the schematic, so the row
+       failed although its runs simulated the extracted core.
+     - minor
+     - The configuration lists only the drawn core and its leaf cells, and
+       the ac deck includes the netlists of the cells that stay schematic.
+     - gain row of signoff/core.toml (17.556 to 17.834 dB over tt, ss_cold
+       and ff_hot_lowv, extracted core)
