@@ -17,7 +17,7 @@ RL ?= 90
 RU ?= rppd_unit
 MODE ?= hi
 
-.PHONY: all netlist loadcalc typ bias test tcltest signoff pending clean
+.PHONY: all netlist loadcalc typ bias test tcltest model-test signoff pending clean
 
 all: netlist
 
@@ -109,9 +109,21 @@ mismatch: netlist layout
 	  tclsh tools/record.tcl mismatch $(CONFIG) $(LOWEST_POINT) build/mismatch/lowest $(CORES); } > build/mismatch.md
 	@echo "build/mismatch.md holds the tables for runs/mismatch.md"
 
+# RECORDED MODEL RUN
+# The model bench, the iip3 bench and the noise bench at each corner's own
+# supply and temperature, into runs/model.md.
+.PHONY: model
+model: netlist layout
+	tclsh tools/model.tcl $(CONFIG) signoff/caustab.limits.toml build/model $(CORES) > build/model.md
+	mv build/model.md runs/model.md
+
 # TESTS
 tcltest:
 	tclsh tests/all.tcl
+
+# Known answers of the real-number model in Icarus.
+model-test:
+	tclsh tests/model.tcl
 
 signoff: netlist layout
 	@status=0; for config in signoff/*.toml; do \
@@ -125,6 +137,7 @@ pending:
 
 test: netlist
 	$(MAKE) --no-print-directory tcltest
+	$(MAKE) --no-print-directory model-test
 	$(MAKE) --no-print-directory layout-rules
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

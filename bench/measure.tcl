@@ -246,22 +246,15 @@ proc measure::wholeCycles {cycles what} {
     }
 }
 
-proc measure::iip3 {path f1 f2 inputDbm start stop} {
-    set f1 [number $f1 F1]
-    set f2 [number $f2 F2]
-    set inputDbm [number $inputDbm PIN_DBM]
-    set start [number $start T0]
-    set stop [number $stop T1]
-    if {!(0 < $f1 && $f1 < $f2 && $f2 < 2.0 * $f1)} {
-        error "tones must satisfy 0 < F1 < F2 < 2 F1, got $f1 and $f2"
-    }
+# UNIFORM WINDOW
+# Rows from T0 up to but not including T1, on the uniform grid that linearize
+# writes. The allowance covers the nine digits that wrdata prints. The edges
+# must be sample times to print precision, because the DFT grid is built
+# from T0 and T1 rather than from the printed times.
+proc measure::window {rows start stop path} {
     if {!($start < $stop)} {
         error "empty window $start to $stop"
     }
-
-    # UNIFORM STEP
-    # The allowance covers the nine digits that wrdata prints.
-    set rows [columns [readTable $path] {time vout}]
     if {[llength $rows] < 3} {
         error "$path: too few samples"
     }
@@ -281,9 +274,6 @@ proc measure::iip3 {path f1 f2 inputDbm start stop} {
         set previous $time
     }
 
-    # WINDOW
-    # The edges must be sample times to print precision, because the DFT
-    # grid is built from T0 and T1 rather than from the printed times.
     set allowance [expr {1e-4 * $step + 2e-8 * max(abs($start), abs($stop))}]
     set startIndex [expr {round(($start - $first) / $step)}]
     set stopIndex [expr {round(($stop - $first) / $step)}]
@@ -295,24 +285,41 @@ proc measure::iip3 {path f1 f2 inputDbm start stop} {
         error "$path: window edges $start and $stop are not sample times"
     }
     set count [expr {$stopIndex - $startIndex}]
-    set window [expr {$stop - $start}]
-    wholeCycles [expr {($f2 - $f1) * $window}] "F2 - F1"
-    wholeCycles [expr {$f1 * $window}] "F1"
-    if {2.0 * $f2 - $f1 >= 0.5 * $count / $window} {
+    return [list [lrange $rows $startIndex [expr {$stopIndex - 1}]] $count]
+}
+
+proc measure::iip3 {path f1 f2 inputDbm start stop} {
+    set f1 [number $f1 F1]
+    set f2 [number $f2 F2]
+    set inputDbm [number $inputDbm PIN_DBM]
+    set start [number $start T0]
+    set stop [number $stop T1]
+    if {!(0 < $f1 && $f1 < $f2 && $f2 < 2.0 * $f1)} {
+        error "tones must satisfy 0 < F1 < F2 < 2 F1, got $f1 and $f2"
+    }
+    if {!($start < $stop)} {
+        error "empty window $start to $stop"
+    }
+
+    set rows [columns [readTable $path] {time vout}]
+    lassign [window $rows $start $stop $path] samples count
+    wholeCycles [expr {($f2 - $f1) * ($stop - $start)}] "F2 - F1"
+    wholeCycles [expr {$f1 * ($stop - $start)}] "F1"
+    if {2.0 * $f2 - $f1 >= 0.5 * $count / ($stop - $start)} {
         error "2 F2 - F1 is above half the sample rate"
     }
 
     # TONES
-    set samples {}
-    foreach row [lrange $rows $startIndex [expr {$stopIndex - 1}]] {
-        lappend samples [lindex $row 1]
+    set output {}
+    foreach row $samples {
+        lappend output [lindex $row 1]
     }
-    set sampleStep [expr {$window / $count}]
+    set sampleStep [expr {($stop - $start) / $count}]
     foreach {side tone product} [list \
             lower $f1 [expr {2.0 * $f1 - $f2}] \
             upper $f2 [expr {2.0 * $f2 - $f1}]] {
-        set toneAmplitude [toneAmplitude $samples $sampleStep $tone]
-        set productAmplitude [toneAmplitude $samples $sampleStep $product]
+        set toneAmplitude [toneAmplitude $output $sampleStep $tone]
+        set productAmplitude [toneAmplitude $output $sampleStep $product]
         if {$toneAmplitude == 0.0 || $productAmplitude == 0.0} {
             error "$path: no tone or no third-order product on the $side side"
         }
@@ -320,6 +327,134 @@ proc measure::iip3 {path f1 f2 inputDbm start stop} {
     }
     return [dict create iip3_dbm [expr {min($lower, $upper)}] \
             iip3_lower_dbm $lower iip3_upper_dbm $upper]
+}
+
+# SINGLE TONE
+# Input and output amplitude of one tone over a window of whole periods, from
+# a table with columns time, vin and vout.
+proc measure::singleTone {path frequency start stop} {
+    set frequency [number $frequency F]
+    set start [number $start T0]
+    set stop [number $stop T1]
+    if {!($frequency > 0)} {
+        error "tone frequency must be positive, got $frequency"
+    }
+    set rows [columns [readTable $path] {time vin vout}]
+    lassign [window $rows $start $stop $path] samples count
+    wholeCycles [expr {$frequency * ($stop - $start)}] "F"
+    if {$frequency >= 0.5 * $count / ($stop - $start)} {
+        error "F is above half the sample rate"
+    }
+    set input {}
+    set output {}
+    foreach row $samples {
+        lappend input [lindex $row 1]
+        lappend output [lindex $row 2]
+    }
+    set step [expr {($stop - $start) / $count}]
+    set inputAmplitude [toneAmplitude $input $step $frequency]
+    set outputAmplitude [toneAmplitude $output $step $frequency]
+    if {$inputAmplitude == 0.0 || $outputAmplitude == 0.0} {
+        error "$path: no tone at $frequency Hz between $start and $stop s"
+    }
+    return [dict create in_amplitude $inputAmplitude out_amplitude $outputAmplitude \
+            gain_db [expr {20.0 * log10($outputAmplitude / $inputAmplitude)}]]
+}
+
+# ODD LAW
+# Fits y = x (1 + c3 x^2 + c5 x^4 + c7 x^6) to single-tone gains. Each point
+# is an input amplitude A and the tone's gain over the small-signal gain,
+# which for this law is 1 + 3/4 c3 A^2 + 5/8 c5 A^4 + 35/64 c7 A^6. Three
+# points fix the law; more are fitted by least squares.
+proc measure::oddLaw {points} {
+    if {[llength $points] < 3} {
+        error "an odd law needs at least three points, got [llength $points]"
+    }
+    set amplitudes {}
+    set normal {{0 0 0 0} {0 0 0 0} {0 0 0 0}}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "a point is an amplitude and a gain ratio, got \"$point\""
+        }
+        lassign $point amplitude ratio
+        set amplitude [number $amplitude amplitude]
+        set ratio [number $ratio "gain ratio"]
+        if {!($amplitude > 0) || !($ratio > 0)} {
+            error "amplitude and gain ratio must be positive, got $amplitude and $ratio"
+        }
+        if {$amplitude in $amplitudes} {
+            error "amplitude $amplitude appears twice"
+        }
+        lappend amplitudes $amplitude
+        set square [expr {$amplitude * $amplitude}]
+        set basis [list [expr {0.75 * $square}] [expr {0.625 * $square ** 2}] \
+                [expr {35.0 / 64.0 * $square ** 3}]]
+        set target [expr {$ratio - 1.0}]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+            lset normal $i 3 [expr {[lindex $normal $i 3] + [lindex $basis $i] * $target}]
+        }
+    }
+
+    # Gaussian elimination with partial pivoting on the normal equations.
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $normal $row $column]) > abs([lindex $normal $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $normal $pivot $column] == 0.0} {
+            error "the points do not fix an odd law"
+        }
+        set swap [lindex $normal $pivot]
+        lset normal $pivot [lindex $normal $column]
+        lset normal $column $swap
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            set factor [expr {[lindex $normal $row $column] / [lindex $normal $column $column]}]
+            for {set k $column} {$k < 4} {incr k} {
+                lset normal $row $k [expr {[lindex $normal $row $k] - $factor * [lindex $normal $column $k]}]
+            }
+        }
+    }
+    set solution {0 0 0}
+    for {set row 2} {$row >= 0} {incr row -1} {
+        set sum [lindex $normal $row 3]
+        for {set k [expr {$row + 1}]} {$k < 3} {incr k} {
+            set sum [expr {$sum - [lindex $normal $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $normal $row $row]}]
+    }
+    lassign $solution c3 c5 c7
+
+    # The worst point of the fit, and whether the law rises monotonically up
+    # to the largest amplitude.
+    set worst 0.0
+    foreach point $points {
+        lassign $point amplitude ratio
+        set square [expr {double($amplitude) ** 2}]
+        set law [expr {1.0 + 0.75 * $c3 * $square + 0.625 * $c5 * $square ** 2
+                + 35.0 / 64.0 * $c7 * $square ** 3}]
+        if {$law <= 0} {
+            set worst Inf
+            break
+        }
+        set worst [expr {max($worst, abs(20.0 * log10($law / $ratio)))}]
+    }
+    set limit [tcl::mathfunc::max {*}$amplitudes]
+    set monotonic 1
+    for {set i 0} {$i <= 200} {incr i} {
+        set x [expr {$limit * $i / 200.0}]
+        set slope [expr {1.0 + 3.0 * $c3 * $x ** 2 + 5.0 * $c5 * $x ** 4 + 7.0 * $c7 * $x ** 6}]
+        if {$slope <= 0} {
+            set monotonic 0
+            break
+        }
+    }
+    return [dict create law_c3 $c3 law_c5 $c5 law_c7 $c7 law_limit_v $limit \
+            law_fit_error_db $worst law_monotonic $monotonic]
 }
 
 # STABILITY FACTOR

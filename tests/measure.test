@@ -505,6 +505,122 @@ foreach {form arguments} {
     } -result {1 {} 1}
 }
 
+# SINGLE TONE DATA
+# 2.44 GHz at 200 samples a period, 0.1 V in and 0.5 V out with a phase
+# shift, so the gain is 13.979 dB.
+set toneFrequency 2.44e9
+set toneStep [expr {1.0 / ($toneFrequency * 200)}]
+set toneRows {}
+set toneSwapped {}
+for {set i 0} {$i <= 2600} {incr i} {
+    set time [expr {$i * $toneStep}]
+    set phase [expr {2.0 * acos(-1) * $toneFrequency * $time}]
+    set in [expr {0.1 * cos($phase)}]
+    set out [expr {0.5 * cos($phase + 0.3) + 0.002}]
+    lappend toneRows [list $time $in $out]
+    lappend toneSwapped [list $time $out $in]
+}
+writeTable tone.dat {time vin vout} $toneRows
+writeTable tone_swapped.dat {time vout vin} $toneSwapped
+writeTable tone_noinput.dat {time vout} [lmap row $toneRows {lrange $row 0 1}]
+makeFile " time vin vout\n 0 0 0\n 1e-12 0.1 0.x5\n 2e-12 0 0" tone_garbled.dat
+set toneStop [expr {10 * 200 * $toneStep}]
+
+# SINGLE TONE
+test measure-tone-1 {a 0.1 V tone out at 0.5 V reads 13.979 dB} -body {
+    set result [measure::singleTone [file join [temporaryDirectory] tone.dat] $toneFrequency 0 $toneStop]
+    list [within [dict get $result in_amplitude] 0.1 1e-6] \
+            [within [dict get $result out_amplitude] 0.5 1e-6] \
+            [within [dict get $result gain_db] 13.9794 1e-4]
+} -result {1 1 1}
+
+test measure-tone-2 {columns are found by name, so swapped columns keep the gain's sign} -body {
+    set result [measure::singleTone [file join [temporaryDirectory] tone_swapped.dat] $toneFrequency 0 $toneStop]
+    within [dict get $result gain_db] 13.9794 1e-4
+} -result 1
+
+test measure-tone-3 {a later window of whole periods reads the same} -body {
+    set start [expr {3 * 200 * $toneStep}]
+    set result [measure::singleTone [file join [temporaryDirectory] tone.dat] $toneFrequency \
+            $start [expr {$start + 5 * 200 * $toneStep}]]
+    within [dict get $result gain_db] 13.9794 1e-4
+} -result 1
+
+set toneFaults [list \
+        partCycle [list tone.dat $toneFrequency 0 [expr {10.5 * 200 * $toneStep}]] \
+        outside [list tone.dat $toneFrequency 0 [expr {20 * 200 * $toneStep}]] \
+        offGrid [list tone.dat $toneFrequency [expr {0.5 * $toneStep}] [expr {(10 * 200 + 0.5) * $toneStep}]] \
+        noInput [list tone_noinput.dat $toneFrequency 0 $toneStop] \
+        garbled [list tone_garbled.dat $toneFrequency 0 1e-12] \
+        missingFile [list tone_absent.dat $toneFrequency 0 $toneStop] \
+        badFrequency [list tone.dat 2.44x9 0 $toneStop]]
+dict for {fault arguments} $toneFaults {
+    test measure-tone-$fault "singleTone refuses fault $fault" -body {
+        lset arguments 0 [file join [temporaryDirectory] [lindex $arguments 0]]
+        measure::singleTone {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+# ODD LAW
+proc lawRatio {amplitude c3 c5 c7} {
+    set square [expr {$amplitude * $amplitude}]
+    expr {1.0 + 0.75 * $c3 * $square + 0.625 * $c5 * $square ** 2 + 35.0 / 64.0 * $c7 * $square ** 3}
+}
+
+proc lawPoints {amplitudes c3 c5 c7} {
+    lmap amplitude $amplitudes {list $amplitude [lawRatio $amplitude $c3 $c5 $c7]}
+}
+
+test measure-law-1 {three points of a known law give back its coefficients} -body {
+    set result [measure::oddLaw [lawPoints {0.05 0.1 0.16} 5 -40 -7000]]
+    list [within [dict get $result law_c3] 5 1e-6] [within [dict get $result law_c5] -40 1e-3] \
+            [within [dict get $result law_c7] -7000 1e-1] \
+            [within [dict get $result law_limit_v] 0.16 1e-12] \
+            [within [dict get $result law_fit_error_db] 0 1e-9] [dict get $result law_monotonic]
+} -result {1 1 1 1 1 1}
+
+test measure-law-2 {the points in the other order give the same law} -body {
+    set result [measure::oddLaw [lreverse [lawPoints {0.05 0.1 0.16} 5 -40 -7000]]]
+    list [within [dict get $result law_c3] 5 1e-6] [within [dict get $result law_limit_v] 0.16 1e-12]
+} -result {1 1}
+
+test measure-law-3 {a compressing cubic keeps its negative sign} -body {
+    set result [measure::oddLaw [lawPoints {0.05 0.1 0.16} -8 0 0]]
+    list [within [dict get $result law_c3] -8 1e-6] [within [dict get $result law_c5] 0 1e-3]
+} -result {1 1}
+
+test measure-law-4 {a factor of two in the amplitudes moves c3 by four} -body {
+    set result [measure::oddLaw [lawPoints {0.025 0.05 0.08} 20 0 0]]
+    within [dict get $result law_c3] 20 1e-6
+} -result 1
+
+test measure-law-5 {four points are fitted and the worst point is reported} -body {
+    set points [lawPoints {0.05 0.1 0.13 0.16} 5 -40 -7000]
+    lset points 2 1 [expr {[lindex $points 2 1] * 1.01}]
+    set result [measure::oddLaw $points]
+    set error [dict get $result law_fit_error_db]
+    expr {$error > 0.01 && $error < 0.0864}
+} -result 1
+
+test measure-law-6 {a law that folds back before its limit is flagged} -body {
+    dict get [measure::oddLaw [lawPoints {0.05 0.1 0.2} -30 0 0]] law_monotonic
+} -result 0
+
+set lawFaults {
+    twoPoints {{0.05 1.0} {0.1 1.01}}
+    negativeAmplitude {{-0.05 1.0} {0.1 1.01} {0.16 1.02}}
+    zeroRatio {{0.05 0} {0.1 1.01} {0.16 1.02}}
+    repeated {{0.05 1.0} {0.05 1.01} {0.16 1.02}}
+    garbled {{0.05 1.0} {0.1 1.0x1} {0.16 1.02}}
+    shortPoint {{0.05} {0.1 1.01} {0.16 1.02}}
+}
+dict for {fault points} $lawFaults {
+    test measure-law-$fault "oddLaw refuses fault $fault" -body {
+        measure::oddLaw $points
+    } -returnCodes error -match glob -result *
+}
+
+
 cleanupTests
 if {$ownScratch ne ""} {
     file delete -force $ownScratch
