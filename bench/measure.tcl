@@ -357,6 +357,351 @@ proc measure::k {path fmin fmax name} {
     return [dict create $name [lindex $least 0] ${name}_freq [lindex $least 1]]
 }
 
+# MODE-CHANGE SETTLING
+# MODE falls to the low range and rises back. After a falling edge the
+# steering line (vstr) is the one switched on, after a rising edge the
+# main line (vcon). A figure is settled from the last time that the supply
+# current, vcas or that line lies outside BAND of its final value, which is
+# the mean over the last TAIL seconds before the next edge or the end.
+# Each interval stops short of the sample at the next edge.
+proc measure::average {rows column start stop} {
+    set area 0.0
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $start || $time >= $stop} {
+            continue
+        }
+        if {$previous ne ""} {
+            set area [expr {$area + 0.5 * ($time - [lindex $previous 0])
+                    * ([lindex $row $column] + [lindex $previous $column])}]
+        }
+        set previous $row
+    }
+    set first ""
+    foreach row $rows {
+        if {[lindex $row 0] >= $start} {
+            set first [lindex $row 0]
+            break
+        }
+    }
+    if {$previous eq "" || $first eq "" || [lindex $previous 0] <= $first} {
+        error "fewer than two samples from $start to $stop s"
+    }
+    return [expr {$area / ([lindex $previous 0] - $first)}]
+}
+
+proc measure::edges {rows} {
+    set levels {}
+    foreach row $rows {
+        lappend levels [lindex $row 1]
+    }
+    set high [tcl::mathfunc::max {*}$levels]
+    set low [tcl::mathfunc::min {*}$levels]
+    if {!($high - $low > 0.1)} {
+        error "mode does not switch"
+    }
+    set middle [expr {0.5 * ($high + $low)}]
+    set margin [expr {0.05 * ($high - $low)}]
+
+    # An edge is dated from where MODE leaves its old level, found when it
+    # crosses the middle of its swing.
+    set edges {}
+    set previous ""
+    set lastHigh ""
+    set lastLow ""
+    foreach row $rows {
+        lassign $row time level
+        if {$previous ne ""} {
+            set level0 [lindex $previous 1]
+            if {$level0 >= $middle && $level < $middle && $lastHigh ne ""} {
+                lappend edges [list $lastHigh hl]
+            } elseif {$level0 < $middle && $level >= $middle && $lastLow ne ""} {
+                lappend edges [list $lastLow lh]
+            }
+        }
+        if {$level >= $high - $margin} {
+            set lastHigh $time
+        }
+        if {$level <= $low + $margin} {
+            set lastLow $time
+        }
+        set previous $row
+    }
+    return $edges
+}
+
+# Time from EDGE until COLUMN stays within BAND of FINAL, interpolated where
+# it last enters the band, and zero when it never leaves it.
+proc measure::settleTime {rows column edge stop final band tail} {
+    set limit [expr {$band * abs($final)}]
+
+    # A waveform that still moves by half the band within the tail has no
+    # final value yet, so it reads the whole interval.
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $stop - $tail && $time < $stop
+                && abs([lindex $row $column] - $final) > 0.5 * $limit} {
+            return [expr {$stop - $edge}]
+        }
+    }
+
+    set exit ""
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time < $edge || $time >= $stop} {
+            continue
+        }
+        set error [expr {abs([lindex $row $column] - $final)}]
+        if {$error > $limit} {
+            set exit [list $row $error]
+        } elseif {$exit ne "" && [llength $exit] == 2} {
+            lassign $exit outside outsideError
+            set time0 [lindex $outside 0]
+            set weight [expr {($outsideError - $limit) / ($outsideError - $error)}]
+            set exit [list $outside $outsideError [expr {$time0 + $weight * ($time - $time0)}]]
+        }
+        set previous $row
+    }
+    if {$exit eq ""} {
+        return 0.0
+    }
+    if {[llength $exit] == 2} {
+        return [expr {$stop - $edge}]
+    }
+    return [expr {[lindex $exit 2] - $edge}]
+}
+
+proc measure::settle {path {band 0.01} {tail 0.5e-6}} {
+    set band [number $band BAND]
+    set tail [number $tail TAIL]
+    if {!($band > 0 && $band < 1)} {
+        error "BAND must lie between 0 and 1, got $band"
+    }
+    if {!($tail > 0)} {
+        error "TAIL must be positive, got $tail"
+    }
+
+    set rows [columns [readTable $path] {time mode idd vcas vcon vstr}]
+    checkIncreasing $rows time $path
+    set edges [edges $rows]
+    if {[llength $edges] != 2 || [lindex $edges 0 1] ne "hl" || [lindex $edges 1 1] ne "lh"} {
+        error "$path: expected MODE to fall and then rise, found [llength $edges] edges\
+                ([join [lmap edge $edges {lindex $edge 1}] {, }])"
+    }
+    set start [lindex $rows 0 0]
+    set end [lindex $rows end 0]
+    set columnOf {idd 2 vcas 3 vcon 4 vstr 5}
+
+    # BIAS BEFORE THE FIRST EDGE
+    # The operating point of a self-biased loop can be wrong or still moving,
+    # so the bias must be flat from half to nine tenths of the time before
+    # the first edge. The last tenth holds the edge's own feedthrough.
+    set edge [lindex $edges 0 0]
+    set quiet [expr {$start + 0.5 * ($edge - $start)}]
+    set first [expr {$start + 0.9 * ($edge - $start)}]
+    set drift 0.0
+    foreach name {idd vcas} {
+        set column [dict get $columnOf $name]
+        set mean [average $rows $column $quiet $first]
+        foreach row $rows {
+            if {[lindex $row 0] >= $quiet && [lindex $row 0] < $first} {
+                set drift [expr {max($drift, abs([lindex $row $column] - $mean) / abs($mean))}]
+            }
+        }
+    }
+    if {$drift > 0.25 * $band} {
+        error [format "%s: bias moves by %.3g%% before the first edge" $path [expr {100 * $drift}]]
+    }
+    set result [dict create mode_idd_ma \
+            [expr {1e3 * [average $rows 2 $quiet $first]}] \
+            mode_start_drift_pct [expr {100 * $drift}]]
+
+    # EACH EDGE
+    set overshoot 0.0
+    foreach index {0 1} direction {hl lh} line {vstr vcon} {
+        set edge [lindex $edges $index 0]
+        set stop [expr {$index == 0 ? [lindex $edges 1 0] : $end}]
+        if {$stop - $edge <= 2.0 * $tail} {
+            error "$path: less than twice TAIL after the $direction edge"
+        }
+        set worst 0.0
+        foreach name [list idd vcas $line] {
+            set column [dict get $columnOf $name]
+            set final [average $rows $column [expr {$stop - $tail}] $stop]
+            if {$final == 0.0} {
+                error "$path: $name settles at zero after the $direction edge"
+            }
+            set worst [expr {max($worst, [settleTime $rows $column $edge $stop $final $band $tail])}]
+            if {$name eq "vcas"} {
+                set vcasFinal $final
+            }
+        }
+        dict set result mode_settle_${direction}_us [expr {1e6 * $worst}]
+
+        # VCAS DIP AND OVERSHOOT
+        # The line that switches on draws charge from vcas, so it dips first.
+        # A follower loop short of phase margin swings back above its final
+        # value by a share of the dip.
+        set dip 0.0
+        set dipTime $edge
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time >= $edge && $time < $stop && $vcasFinal - [lindex $row 3] > $dip} {
+                set dip [expr {$vcasFinal - [lindex $row 3]}]
+                set dipTime $time
+            }
+        }
+        if {!($dip > 0)} {
+            error "$path: vcas does not dip after the $direction edge"
+        }
+        set rise 0.0
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time >= $dipTime && $time < $stop} {
+                set rise [expr {max($rise, [lindex $row 3] - $vcasFinal)}]
+            }
+        }
+        dict set result vcas_dip_${direction}_mv [expr {1e3 * $dip}]
+        set overshoot [expr {max($overshoot, 100.0 * $rise / $dip)}]
+    }
+    dict set result mode_settle_us [expr {max([dict get $result mode_settle_hl_us],
+            [dict get $result mode_settle_lh_us])}]
+    dict set result vcas_overshoot_pct $overshoot
+    return $result
+}
+
+# OUTPUT ENVELOPE AFTER A MODE CHANGE
+# The tone's amplitude is taken over each whole period (a DFT at F0 on the
+# samples of that period), which needs a uniform step that divides the
+# period. Each edge reads the time until the envelope stays within 0.5 dB and
+# within 0.1 dB of its final value, the mean over the last TAIL seconds
+# before the next edge or the end.
+proc measure::uniformStep {rows path} {
+    if {[llength $rows] < 3} {
+        error "$path: too few samples"
+    }
+    set first [lindex $rows 0 0]
+    set step [expr {([lindex $rows end 0] - $first) / ([llength $rows] - 1)}]
+    if {!($step > 0)} {
+        error "$path: time is not increasing"
+    }
+    set previous ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$previous ne ""
+                && abs($time - $previous - $step) > 1e-3 * $step + 2e-8 * abs($time)} {
+            error "$path: time step is not uniform at $time s"
+        }
+        set previous $time
+    }
+    return $step
+}
+
+proc measure::envelopeSettle {blocks edge stop final decibels tail} {
+    set worst 0.0
+    foreach block $blocks {
+        lassign $block start end amplitude
+        if {$start < $edge || $end > $stop} {
+            continue
+        }
+        set error [expr {abs(20.0 * log10($amplitude / $final))}]
+        if {$start >= $stop - $tail && $error > 0.5 * $decibels} {
+            return [expr {$stop - $edge}]
+        }
+        if {$error > $decibels} {
+            set worst [expr {$end - $edge}]
+        }
+    }
+    return $worst
+}
+
+proc measure::meanAmplitude {blocks start stop} {
+    set sum 0.0
+    set count 0
+    foreach block $blocks {
+        if {[lindex $block 0] >= $start && [lindex $block 1] <= $stop} {
+            set sum [expr {$sum + [lindex $block 2]}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no whole period from $start to $stop s"
+    }
+    return [expr {$sum / $count}]
+}
+
+proc measure::toneSettle {path frequency {tail 0.2e-6}} {
+    set frequency [number $frequency F0]
+    set tail [number $tail TAIL]
+    if {!($frequency > 0 && $tail > 0)} {
+        error "F0 and TAIL must be positive"
+    }
+
+    set rows [columns [readTable $path] {time mode vout}]
+    set step [uniformStep $rows $path]
+    set perPeriod [expr {1.0 / ($frequency * $step)}]
+    if {abs($perPeriod - round($perPeriod)) > 1e-3 || round($perPeriod) < 4} {
+        error [format "%s: a period of F0 holds %.6g steps, not a whole number of at least 4" \
+                $path $perPeriod]
+    }
+    set perPeriod [expr {int(round($perPeriod))}]
+
+    set edges [edges $rows]
+    if {[llength $edges] != 2 || [lindex $edges 0 1] ne "hl" || [lindex $edges 1 1] ne "lh"} {
+        error "$path: expected MODE to fall and then rise, found [llength $edges] edges"
+    }
+
+    # ENVELOPE
+    set blocks {}
+    for {set index 0} {$index + $perPeriod <= [llength $rows]} {incr index $perPeriod} {
+        set samples {}
+        foreach row [lrange $rows $index [expr {$index + $perPeriod - 1}]] {
+            lappend samples [lindex $row 2]
+        }
+        set amplitude [toneAmplitude $samples $step $frequency]
+        if {!($amplitude > 0)} {
+            error "$path: no tone at [lindex $rows $index 0] s"
+        }
+        lappend blocks [list [lindex $rows $index 0] \
+                [expr {[lindex $rows $index 0] + $perPeriod * $step}] $amplitude]
+    }
+
+    # TONE BEFORE THE FIRST EDGE
+    # The input network and the bias must have settled before the first
+    # edge, so its second half must hold the envelope within 0.05 dB.
+    set start [lindex $rows 0 0]
+    set first [lindex $edges 0 0]
+    set quiet [expr {$start + 0.5 * ($first - $start)}]
+    set before [meanAmplitude $blocks $quiet $first]
+    foreach block $blocks {
+        if {[lindex $block 0] >= $quiet && [lindex $block 1] <= $first
+                && abs(20.0 * log10([lindex $block 2] / $before)) > 0.05} {
+            error "$path: the envelope moves by more than 0.05 dB before the first edge"
+        }
+    }
+
+    set result {}
+    set finals {}
+    foreach index {0 1} direction {hl lh} {
+        set edge [lindex $edges $index 0]
+        set stop [expr {$index == 0 ? [lindex $edges 1 0] : [lindex $rows end 0]}]
+        if {$stop - $edge <= 2.0 * $tail} {
+            error "$path: less than twice TAIL after the $direction edge"
+        }
+        set final [meanAmplitude $blocks [expr {$stop - $tail}] $stop]
+        lappend finals $final
+        foreach decibels {0.5 0.1} label {05db 01db} {
+            dict set result tone_settle_${label}_${direction}_us \
+                    [expr {1e6 * [envelopeSettle $blocks $edge $stop $final $decibels $tail]}]
+        }
+    }
+    dict set result tone_step_db [expr {20.0 * log10([lindex $finals 1] / [lindex $finals 0])}]
+    dict set result tone_start_step_db [expr {20.0 * log10($before / [lindex $finals 0])}]
+    return $result
+}
+
 # COMMAND LINE
 proc measure::main {arguments} {
     set usage {
@@ -364,6 +709,8 @@ proc measure::main {arguments} {
         s11 {FILE Z0 FMIN FMAX NAME}
         iip3 {FILE F1 F2 PIN_DBM T0 T1}
         k {FILE FMIN FMAX NAME}
+        settle {FILE ?BAND? ?TAIL?}
+        toneSettle {FILE F0 ?TAIL?}
     }
     set verb [lindex $arguments 0]
     if {![dict exists $usage $verb]} {

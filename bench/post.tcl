@@ -35,6 +35,12 @@ if {[catch {
             emit $low
             emit [dict create k_cm_min [expr {min([dict get $high k_cm_hi], [dict get $low k_cm_lo])}]]
         }
+        mode {
+            emit [measure::settle [data mode.dat]]
+        }
+        mode_tone {
+            emit [measure::toneSettle [data tone.dat] 2.44e9]
+        }
         default {
             error "no figures for bench \"$bench\""
         }

@@ -482,6 +482,138 @@ test measure-iip3-ngspice {an ngspice transient of the cubic reads its intercept
     file delete [file join [temporaryDirectory] cubic_tran.dat]
 } -result {1 1}
 
+# MODE-CHANGE SETTLING
+# MODE falls at 2 us and rises at 5 us, with 1 ns edges. Each waveform
+# recovers as F (1 - A exp(-t / tau)) after its edge, so it enters a band B
+# at tau ln(A / B). The line that switched off sits at zero.
+set modeFinal {idd 7.9e-3 vcas 0.93 vcon 0.93 vstr 0.93}
+
+proc modeLevel {time} {
+    if {$time < 2e-6} {
+        return 1.2
+    } elseif {$time < 2.001e-6} {
+        return [expr {1.2 * (2.001e-6 - $time) / 1e-9}]
+    } elseif {$time < 5e-6} {
+        return 0.0
+    } elseif {$time < 5.001e-6} {
+        return [expr {1.2 * ($time - 5e-6) / 1e-9}]
+    }
+    return 1.2
+}
+
+# RECOVERY maps each waveform to {A tau} per direction, hl then lh, and
+# RING gives vcas a damped cosine of {depth tau period} in place of its
+# exponential.
+proc modeRows {recovery {ring {}} {stop 8e-6} {drift 0.0}} {
+    set rows {}
+    for {set step 0} {$step <= round($stop / 1e-9)} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set row [list $time [modeLevel $time]]
+        foreach name {idd vcas vcon vstr} {
+            set final [dict get $::modeFinal $name]
+            set value [expr {$final * (1.0 + $drift * $time / 1e-6)}]
+            foreach edge {2e-6 5e-6} index {0 1} next {5e-6 1} {
+                if {$time < $edge || ($next != 1 && $time >= $next)} {
+                    continue
+                }
+                set since [expr {$time - $edge}]
+                if {($name eq "vcon" && $index == 0) || ($name eq "vstr" && $index == 1)} {
+                    set value 0.0
+                } elseif {$name eq "vcas" && $ring ne ""} {
+                    lassign $ring depth tau period
+                    set value [expr {$final - $depth * exp(-$since / $tau)
+                            * cos(2.0 * acos(-1) * $since / $period)}]
+                } else {
+                    lassign [lindex [dict get $recovery $name] $index] amplitude tau
+                    set value [expr {$final * (1.0 - $amplitude * exp(-$since / $tau))}]
+                }
+            }
+            if {$time < 2e-6 && $name eq "vstr"} {
+                set value 0.0
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc settleOf {name rows} {
+    writeTable $name {time mode idd vcas vcon vstr} $rows
+    measure::settle [file join [temporaryDirectory] $name]
+}
+
+proc expectedUs {amplitude tau} {
+    expr {1e6 * $tau * log($amplitude / 0.01)}
+}
+
+set quick {0.3 10e-9}
+set highSlow [dict create idd [list {0.3 100e-9} $quick] vcas [list {0.3 20e-9} $quick] \
+        vcon [list $quick {0.3 40e-9}] vstr [list {0.3 60e-9} $quick]]
+set lowSlow [dict create idd [list $quick {0.3 90e-9}] vcas [list $quick {0.2 150e-9}] \
+        vcon [list $quick {0.5 30e-9}] vstr [list {0.3 60e-9} $quick]]
+
+test measure-settle-1 {each direction reads its slowest waveform, high to low worse} -body {
+    set result [settleOf settle_hl.dat [modeRows $highSlow]]
+    list [within [dict get $result mode_settle_hl_us] [expectedUs 0.3 100e-9] 0.002] \
+            [within [dict get $result mode_settle_lh_us] [expectedUs 0.3 40e-9] 0.002] \
+            [within [dict get $result mode_settle_us] [expectedUs 0.3 100e-9] 0.002]
+} -result {1 1 1}
+
+test measure-settle-2 {low to high worse} -body {
+    set result [settleOf settle_lh.dat [modeRows $lowSlow]]
+    list [within [dict get $result mode_settle_hl_us] [expectedUs 0.3 60e-9] 0.002] \
+            [within [dict get $result mode_settle_lh_us] [expectedUs 0.2 150e-9] 0.002] \
+            [within [dict get $result mode_settle_us] [expectedUs 0.2 150e-9] 0.002]
+} -result {1 1 1}
+
+test measure-settle-3 {the line that switched on is watched, not the other} -body {
+    set recovery [dict create idd [list $quick $quick] vcas [list $quick $quick] \
+            vcon [list {0.3 300e-9} {0.3 50e-9}] vstr [list {0.3 70e-9} {0.3 300e-9}]]
+    set result [settleOf settle_line.dat [modeRows $recovery]]
+    list [within [dict get $result mode_settle_hl_us] [expectedUs 0.3 70e-9] 0.002] \
+            [within [dict get $result mode_settle_lh_us] [expectedUs 0.3 50e-9] 0.002]
+} -result {1 1}
+
+test measure-settle-4 {vcas dip and overshoot of a damped ring} -body {
+    set recovery [dict create idd [list $quick $quick] vcas [list $quick $quick] \
+            vcon [list $quick $quick] vstr [list $quick $quick]]
+    set result [settleOf settle_ring.dat [modeRows $recovery {0.05 200e-9 200e-9}]]
+    # The first maximum above the final value falls near half a period.
+    list [within [dict get $result vcas_dip_hl_mv] 50.0 0.01] \
+            [within [dict get $result vcas_dip_lh_mv] 50.0 0.01] \
+            [within [dict get $result vcas_overshoot_pct] [expr {100 * exp(-0.5)}] 2.0]
+} -result {1 1 1}
+
+test measure-settle-5 {a waveform still outside the band at the next edge reads the whole interval} -body {
+    set recovery [dict create idd [list {0.3 2e-6} $quick] vcas [list $quick $quick] \
+            vcon [list $quick $quick] vstr [list $quick $quick]]
+    set result [settleOf settle_slow.dat [modeRows $recovery]]
+    within [dict get $result mode_settle_hl_us] 3.0 0.002
+} -result 1
+
+test measure-settle-6 {a bias that still moves before the first edge is refused} -body {
+    settleOf settle_drift.dat [modeRows $highSlow {} 8e-6 0.02]
+} -returnCodes error -match glob -result {*bias moves by*before the first edge}
+
+test measure-settle-7 {MODE that rises first is refused} -body {
+    set rows {}
+    foreach row [modeRows $highSlow] {
+        lappend rows [lreplace $row 1 1 [expr {1.2 - [lindex $row 1]}]]
+    }
+    settleOf settle_swapped.dat $rows
+} -returnCodes error -match glob -result {*expected MODE to fall and then rise*}
+
+writeTable settle_noline.dat {time mode idd vcas vcon} {{0 1.2 1 1 1} {1e-6 0 1 1 1}}
+makeFile " time mode idd vcas vcon vstr\n 0 1.2 1e-3 0.9 0.9 0\n 1e-9 1.2 1e-3 0.9 0.9 O.1" \
+        settle_garbled.dat
+makeFile "" settle_empty.dat
+foreach fault {noline garbled empty missing} {
+    test measure-settle-$fault "settle refuses fault $fault" -body {
+        measure::settle [file join [temporaryDirectory] settle_$fault.dat]
+    } -returnCodes error -match glob -result *
+}
+
 # COMMAND LINE
 test measure-cli-1 {nf prints one figure line} -body {
     runMeasure nf [file join [temporaryDirectory] nf_double.dat] 16.85
