@@ -8,7 +8,9 @@ each names the test or run that covers it. A second reading of the plan
 added C1 and C2. The first circuit was then measured one axis at a time and
 with mismatch left in one group of cells at a time, which added V1 to V5.
 The new bias architecture and the tank trim were then reviewed against the
-requirements before they landed, which added B1, B2 and T1.
+requirements before they landed, which added B1, B2 and T1. A review of the
+drawn core added V6 to V9, and the follower that V7 brought into bias_dist
+was reviewed against the requirements before it landed, which added F1.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,8 @@ requirements before they landed, which added B1, B2 and T1.
        load, which reads 6 dB high.
      - serious
      - Av = Gm |Z_L| / 2. The model works with Gd = Gm / 2, so Av = Gd |Z_L|.
-     - model known-answer test (not built yet); model row (pending)
+     - model known-answer test in make test (0.1 S into 90 ohm gives
+       19.08 dB, with the ranges given different values); model row
    * - R2
      - ngspice adds the nominal temperature to a resistor's own temp= for
        noise, so a source resistor meant for 290 K makes 317 K and the noise
@@ -93,7 +96,7 @@ requirements before they landed, which added B1, B2 and T1.
        detunes the load at the capacitor corners.
      - minor
      - Tank MIM sized with the output capacitance in place.
-     - gain rows at every corner; model row (pending)
+     - gain rows at every corner; model row
    * - R12
      - With REXT shorted the beta multiplier runs to many times its nominal
        current.
@@ -196,3 +199,49 @@ requirements before they landed, which added B1, B2 and T1.
        the ac deck includes the netlists of the cells that stay schematic.
      - gain row of signoff/core.toml (17.556 to 17.834 dB over tt, ss_cold
        and ff_hot_lowv, extracted core)
+   * - V7
+     - A MODE edge connected a 9.6 pF mode line at VSS to vcas, which held
+       9.6 pF behind about 42 kohm. vcas fell by about 0.3 V, the input
+       devices went into triode and the bias took microseconds to return,
+       against a gain change that must settle within a packet's preamble.
+     - serious
+     - The old generator becomes vref and supplies no charge. A replica-biased
+       PMOS follower with a PMOS pass device drives vcas, which feeds the
+       fixed units and both mode inverters. The mode bench toggles MODE with
+       1 ns edges through the fixture.
+     - project row mode_settle (at most 0.5 us at every corner; 0.118 to
+       0.354 us); runs/mode-change.md with a tone; the note on the mode
+       lines' charge
+   * - V8
+     - The node between a trim MIM and its off switch had no DC path, so
+       large outputs turned the switch on at their negative peaks and pumped
+       the node to +0.30 V at -6 dBm.
+     - minor
+     - Each node goes through about 55 kohm of rhigh to vcon, which sits at
+       the cascode level in the high range and at VSS in the low range,
+       where the switch is on and no current flows.
+     - trim_pump deck of runs/trim-pump.toml at -10 and -6 dBm (node mean
+       0.939 V, lowest 0.356 V); gain and step rows
+   * - V9
+     - The transistors' single-tone gain rises by up to 0.3 dB before it
+       compresses, so a cubic law fitted to the IIP3's magnitude would put
+       the wrong sign on the model's large-signal law.
+     - minor
+     - The model's law is fitted, with its sign, to single-tone runs that
+       the model bench makes at each corner. The two-tone IIP3 is carried as
+       a figure of its own.
+     - model bench (law_gain figures and law_fit_error per range);
+       runs/model.md; the note on the model's large-signal law
+   * - F1
+     - In the first form of the follower the followers' drain followed VDD
+       while vcas did not. At ff, bcs, 85 C and 1.32 V, a point of the gain
+       rows, the followers were in triode, vcas sat 38 mV above vref and the
+       gain read 0.19 dB high.
+     - serious
+     - A level shift whose current is (VDD - Vsg) / R6 holds the followers'
+       drain near half of VDD less Vsg, with the same current taken back
+       out of that node by a mirror.
+     - the note on the follower's supply tracking (operating points at both
+       supply ends); mode bench at ff_hot_lowv with 1.32 V (0.230 us);
+       gain rows at every supply
+

@@ -46,7 +46,7 @@ RWIREN lnc ln 0.38
 * Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
 * that both ranges have zero phase at 2.44 GHz.
 XCTANK outp outn cap_cmim w=25u l=25u
-XTRIM outp outn vstr vss tank_trim
+XTRIM outp outn vstr vcon vss tank_trim
 * WIRE LOADS
 * Estimates of the routes outside the drawn core, from its pins to the coils,
 * the tank MIM, the trim and the mixers.

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=vstr}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=vcon}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
 T {LOW-RANGE TRIM} -60 -520 0 0 0.40 0.40 {}
 T {The five steered main cascodes of a half are off in the low range and load OUT with about 99 fF less than when on. Each switch puts that back, so both ranges tune alike.} -60 -480 0 0 0.25 0.25 {}
@@ -54,3 +55,26 @@ C {lab_pin.sym} 420 -180 0 1 {name=l9 lab=tn}
 C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=vstr}
 C {lab_pin.sym} 420 -120 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -150 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/rhigh.sym} 200 -150 0 0 {name=R1
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 200 -180 0 1 {name=l13 lab=tp}
+C {lab_pin.sym} 200 -120 0 1 {name=l14 lab=vcon}
+T {55 kohm to vcon, which sits at the cascode level while the switch is off, so the output swing does not turn the switch on. With the switch on, vcon is at VSS and no current flows.} 220 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 600 -150 0 0 {name=R2
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 -180 0 1 {name=l15 lab=tn}
+C {lab_pin.sym} 600 -120 0 1 {name=l16 lab=vcon}
