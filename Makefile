@@ -117,6 +117,13 @@ model: netlist layout
 	tclsh tools/model.tcl $(CONFIG) signoff/caustab.limits.toml build/model $(CORES) > build/model.md
 	mv build/model.md runs/model.md
 
+# RECORDED MODE CHANGE
+# A tone through a MODE change at tt and ss_cold, into runs/mode-change.md.
+.PHONY: mode-change
+mode-change: netlist layout
+	tclsh tools/mode_change.tcl runs/mode-change.toml build/mode-change $(CORES) > build/mode-change.md
+	mv build/mode-change.md runs/mode-change.md
+
 # TESTS
 tcltest:
 	tclsh tests/all.tcl

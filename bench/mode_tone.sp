@@ -5,7 +5,7 @@ caustab mode change with a tone
 .include $ROOT/bench/fixture.sp
 
 .param vdd=1.2
-.param first=0.5u hold=1.5u edge=1n
+.param first=0.3u hold=1u edge=1n
 .csparam stop={first+2*hold}
 VDD vdd 0 {vdd}
 

@@ -9,16 +9,6 @@ if {[llength $argv] != 4 || ![string is integer -strict $jobs] || $jobs < 1} {
 
 source [file join [file dirname [info script]] sim.tcl]
 
-proc readFile {path} {
-    if {![file isfile $path]} {
-        error "missing $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # CORNERS
 # Name, supply and temperature of each [[corner]] of the locked limits.
 proc corners {path} {
@@ -38,38 +28,6 @@ proc corners {path} {
         error "$path: no corners"
     }
     return $result
-}
-
-# Figures that a bench printed, as 'name = number' lines of its log.
-proc figures {path} {
-    set values {}
-    foreach line [split [readFile $path] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "$path: $name is not a number: $value"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc figure {values name path} {
-    if {![dict exists $values $name]} {
-        error "$path has no $name"
-    }
-    return [dict get $values $name]
-}
-
-# The folder of one run, found by its corner and, where the row sweeps
-# them, by its supply and temperature.
-proc runFolder {base bench corner} {
-    set folders [glob -nocomplain -directory [file join $base spec $bench] -type d "$corner*"]
-    set folders [lsearch -all -inline -regexp $folders "/${corner}(_temp_\[^/\]*)?$"]
-    if {[llength $folders] != 1} {
-        error "expected one $bench run at $corner in $base, found [llength $folders]"
-    }
-    return [lindex $folders 0]
 }
 
 # RUNS
