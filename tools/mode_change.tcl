@@ -12,11 +12,8 @@ source [file join [file dirname [info script]] sim.tcl]
 set corners {tt ss_cold}
 
 # RUNS
-set command [list signoff sim $config mode_tone mode]
-foreach corner $corners {
-    lappend command --corner $corner
-}
-lappend command --samples 0 -j $jobs --out $out
+set command [list signoff sim $config mode_tone mode --corner [join $corners ,] \
+        --samples 0 -j $jobs --out $out]
 puts stderr "running: [join $command]"
 lassign [signoffSim $command] verdict output
 
