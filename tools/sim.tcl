@@ -1,4 +1,4 @@
-# signoff sim for the recorded-sweep tools, and the figures of its runs.
+# signoff sim for the recorded-sweep tools, and the files and figures of its runs.
 # signoff sim exits 1 when a row is missed, which is a result to record;
 # any other failure stops the record.
 # Returns {met OUTPUT} or {missed OUTPUT}.
