@@ -255,25 +255,9 @@ proc measure::window {rows start stop path} {
     if {!($start < $stop)} {
         error "empty window $start to $stop"
     }
-    if {[llength $rows] < 3} {
-        error "$path: too few samples"
-    }
+    set step [uniformStep $rows $path]
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
-    set step [expr {($last - $first) / ([llength $rows] - 1)}]
-    if {!($step > 0)} {
-        error "$path: time is not increasing"
-    }
-    set previous ""
-    foreach row $rows {
-        set time [lindex $row 0]
-        if {$previous ne ""
-                && abs($time - $previous - $step) > 1e-3 * $step + 2e-8 * abs($time)} {
-            error "$path: time step is not uniform at $time s"
-        }
-        set previous $time
-    }
-
     set allowance [expr {1e-4 * $step + 2e-8 * max(abs($start), abs($stop))}]
     set startIndex [expr {round(($start - $first) / $step)}]
     set stopIndex [expr {round(($stop - $first) / $step)}]
