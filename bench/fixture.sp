@@ -12,6 +12,11 @@
 .nodeset v(xdut.xbgm.pg)={vdd-0.64} v(xdut.xbgm.vn)=0.43 v(xdut.xbgm.vcb)=0.64
 .nodeset v(rext)=0.1 v(xdut.xbgm.d1)=0.2 v(xdut.xbgm.d2)=0.24
 .nodeset v(xdut.ig)=0.53 v(xdut.ic)=0.43 v(xdut.vcas)=0.93 v(xdut.xbdist.pd)={vdd-0.36}
+* The cascode line's follower: its replica, follower drain, level shift and
+* pass gate. Without these the hot slow corner needs source stepping.
+.nodeset v(xdut.xbdist.vref)=0.93 v(xdut.xbdist.vrep)=0.45 v(xdut.xbdist.fd)=0.45
+.nodeset v(xdut.xbdist.vpass)={vdd-0.43} v(xdut.xbdist.vshift)={vdd-0.55}
+.nodeset v(xdut.xbdist.nshift)=0.62
 
 * DUT
 XDUT inp inn outp outn mode rext vdd vss caustab
