@@ -17,11 +17,28 @@ XHI vdd 0 vdd 0 0 inp inn outp outn lna_fixture
 
 .save v(vdd) i(VDD) v(xhi.xlna.xdut.xbgm.ps)
 
+* TIME STEP
+* The corners of this idle pulse force time points at most 0.95 ns apart
+* over the last 2 us, where the ripple is read, so that a bias loop ringing
+* near 100 MHz is resolved there. Elsewhere the step is held to 20 ns, and
+* ngspice's truncation-error control shortens it where the circuit moves.
+VCLOCK clock 0 pulse(0 1 58u 0.9n 0.9n 0.05n 1.9n)
+RCLOCK clock 0 1k
+
 .control
 set num_threads=1
-* A 1 ns step all through, so that a bias loop ringing near 100 MHz is
-* resolved rather than damped by the integration.
-tran 1n 60u 0 1n
+tran 1n 60u 0 20n
+
+* TIME STEP
+* The largest step over the ripple window, which the clock's edges hold
+* under 1 ns.
+let points = length(time)
+let later = time[1,points-1]
+let earlier = time[0,points-2]
+let step = later - earlier
+let window = earlier ge 58u
+let step_ns = vecmax(step * window) * 1e9
+print step_ns
 
 * SETTLING
 let idd = -i(VDD)
