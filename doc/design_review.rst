@@ -210,8 +210,10 @@ was reviewed against the requirements before it landed, which added F1.
        fixed units and both mode inverters. The mode bench toggles MODE with
        1 ns edges through the fixture.
      - project row mode_settle (at most 0.5 us at every corner; 0.118 to
-       0.354 us); runs/mode-change.md with a tone; the note on the mode
-       lines' charge
+       0.354 us in runs/corners.md); runs/mode-change.md with a tone; the
+       note on the mode lines' charge. The least common-mode K fell from
+       11.552 to 11.517 at its worst point and from 15.28 to 15.18 at tt
+       (runs/corners.md), eleven times its bound of 1
    * - V8
      - The node between a trim MIM and its off switch had no DC path, so
        large outputs turned the switch on at their negative peaks and pumped

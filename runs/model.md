@@ -9,36 +9,36 @@ commit, and this record is remade when the bias changes.
 
 ## Gain
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 3 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
 
 Every row met: yes.
 
 | corner | range | Gd (mS) | abs Z_L (ohm) | model (dB) | transistors (dB) | error (dB) | bench time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | high | 88.272 | 87.75 | 17.782 | 17.821 | 0.039 | 308 |
-| tt | low | 33.012 | 88.01 | 9.264 | 9.305 | 0.041 |  |
-| ss_cold | high | 88.755 | 88.09 | 17.862 | 17.834 | 0.028 | 313 |
-| ss_cold | low | 33.197 | 87.75 | 9.287 | 9.314 | 0.027 |  |
-| ff_hot_lowv | high | 86.891 | 85.55 | 17.424 | 17.556 | 0.131 | 266 |
-| ff_hot_lowv | low | 32.494 | 85.91 | 8.917 | 8.972 | 0.055 |  |
-| ss_hot_fastpass | high | 88.054 | 86.50 | 17.635 | 17.822 | 0.186 | 260 |
-| ss_hot_fastpass | low | 32.955 | 86.57 | 9.106 | 9.166 | 0.060 |  |
-| ff_cold_slowpass | high | 85.637 | 87.81 | 17.524 | 17.427 | 0.097 | 275 |
-| ff_cold_slowpass | low | 32.030 | 87.65 | 8.967 | 8.980 | 0.014 |  |
+| tt | high | 88.292 | 87.68 | 17.777 | 17.817 | 0.040 | 350 |
+| tt | low | 33.018 | 88.00 | 9.265 | 9.306 | 0.041 |  |
+| ss_cold | high | 88.516 | 88.09 | 17.839 | 17.811 | 0.028 | 387 |
+| ss_cold | low | 33.109 | 87.76 | 9.264 | 9.291 | 0.027 |  |
+| ff_hot_lowv | high | 87.020 | 85.46 | 17.428 | 17.561 | 0.133 | 275 |
+| ff_hot_lowv | low | 32.542 | 85.89 | 8.928 | 8.983 | 0.055 |  |
+| ss_hot_fastpass | high | 88.057 | 86.41 | 17.626 | 17.814 | 0.188 | 315 |
+| ss_hot_fastpass | low | 32.955 | 86.56 | 9.104 | 9.165 | 0.060 |  |
+| ff_cold_slowpass | high | 85.884 | 87.73 | 17.541 | 17.444 | 0.098 | 321 |
+| ff_cold_slowpass | low | 32.120 | 87.63 | 8.989 | 9.003 | 0.014 |  |
 
 ## Noise figure and IIP3
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 3 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
 
-`signoff sim signoff/caustab.toml noise --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 3 --out build/model/noise_tt`
+`signoff sim signoff/caustab.toml noise --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 6 --out build/model/noise_tt`
 
-`signoff sim signoff/caustab.toml noise --corner ss_cold --at temp=-40 --at vdd=1.08 --samples 0 -j 3 --out build/model/noise_ss_cold`
+`signoff sim signoff/caustab.toml noise --corner ss_cold --at temp=-40 --at vdd=1.08 --samples 0 -j 6 --out build/model/noise_ss_cold`
 
-`signoff sim signoff/caustab.toml noise --corner ff_hot_lowv --at temp=85 --at vdd=1.08 --samples 0 -j 3 --out build/model/noise_ff_hot_lowv`
+`signoff sim signoff/caustab.toml noise --corner ff_hot_lowv --at temp=85 --at vdd=1.08 --samples 0 -j 6 --out build/model/noise_ff_hot_lowv`
 
-`signoff sim signoff/caustab.toml noise --corner ss_hot_fastpass --at temp=85 --at vdd=1.32 --samples 0 -j 3 --out build/model/noise_ss_hot_fastpass`
+`signoff sim signoff/caustab.toml noise --corner ss_hot_fastpass --at temp=85 --at vdd=1.32 --samples 0 -j 6 --out build/model/noise_ss_hot_fastpass`
 
-`signoff sim signoff/caustab.toml noise --corner ff_cold_slowpass --at temp=-40 --at vdd=1.32 --samples 0 -j 3 --out build/model/noise_ff_cold_slowpass`
+`signoff sim signoff/caustab.toml noise --corner ff_cold_slowpass --at temp=-40 --at vdd=1.32 --samples 0 -j 6 --out build/model/noise_ff_cold_slowpass`
 
 The model's IIP3 is taken from two tones at 2.44 and 2.48 GHz, which fit a
 25 ns window, while the iip3 bench uses 2.440 and 2.450 GHz over 100 ns.
@@ -46,15 +46,15 @@ The law's own IIP3 is that of its third-order term, fitted to single tones.
 
 | corner | model NF high (dB) | noise bench NF high (dB) | model NF low (dB) | noise bench NF low (dB) | model IIP3 (dBm) | iip3 bench IIP3 (dBm) | law's own IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.496 | 2.496 | 4.616 | 4.616 | -3.48 | -3.31 | 4.25 |
-| ss_cold | 2.026 | 2.026 | 3.883 | 3.883 | -2.12 | -1.93 | 4.14 |
-| ff_hot_lowv | 2.864 | 2.864 | 5.193 | 5.193 | -2.16 | -1.94 | 13.68 |
-| ss_hot_fastpass | 2.854 | 2.854 | 5.091 | 5.091 | -2.80 | -2.60 | 7.17 |
-| ff_cold_slowpass | 2.077 | 2.077 | 4.058 | 4.058 | -4.01 | -3.92 | -0.49 |
+| tt | 2.496 | 2.496 | 4.613 | 4.613 | -3.48 | -3.30 | 4.27 |
+| ss_cold | 2.029 | 2.029 | 3.892 | 3.892 | -2.14 | -1.95 | 4.16 |
+| ff_hot_lowv | 2.863 | 2.863 | 5.185 | 5.185 | -2.15 | -1.92 | 14.67 |
+| ss_hot_fastpass | 2.854 | 2.854 | 5.088 | 5.088 | -2.80 | -2.59 | 7.39 |
+| ff_cold_slowpass | 2.075 | 2.075 | 4.048 | 4.048 | -4.00 | -3.90 | -0.42 |
 
 ## Large-signal law, output level and MODE settling
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 3 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
 
 The law is y = x (1 + c3 x^2 + c5 x^4 + c7 x^6) in the port voltage x,
 held beyond its limit. Its gain changes are the transistors' single-tone
@@ -64,13 +64,13 @@ of the new range.
 
 | corner | range | c3 (1/V^2) | c5 (1/V^4) | c7 (1/V^6) | limit (V) | gain change at the levels (dB) | output level (V) | settling into the range (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | high | 5.011 | -19.93 | -8448 | 0.1643 | +0.014 at -6 dBm, +0.275 at -10 dBm, +0.078 at -16 dBm | 1.1698 | 3.445 |
-| tt | low | 2.214 | -143.4 | 1003 | 0.2823 | -1.506 at -2 dBm, -0.592 at -4 dBm, +0.071 at -10 dBm | 1.1887 | 3.621 |
-| ss_cold | high | -5.204 | 1448 | -5.422e+04 | 0.1659 | -0.355 at -6 dBm, +0.203 at -10 dBm, -0.040 at -16 dBm | 1.0522 | 4.763 |
-| ss_cold | low | 2.41 | -208 | 1687 | 0.2844 | -2.116 at -2 dBm, -1.039 at -4 dBm, +0.049 at -10 dBm | 1.0696 | 4.877 |
-| ff_hot_lowv | high | -0.5695 | -52.26 | -4389 | 0.1620 | -0.696 at -6 dBm, -0.085 at -10 dBm, -0.011 at -16 dBm | 1.0495 | 2.202 |
-| ff_hot_lowv | low | -3.138 | -32.23 | 287.2 | 0.2802 | -2.303 at -2 dBm, -1.304 at -4 dBm, -0.235 at -10 dBm | 1.0686 | 2.444 |
-| ss_hot_fastpass | high | -2.552 | -131.8 | 2501 | 0.1707 | -0.837 at -6 dBm, -0.248 at -10 dBm, -0.046 at -16 dBm | 1.2887 | 2.491 |
-| ss_hot_fastpass | low | -5.528 | 51.99 | -363.5 | 0.2950 | -2.450 at -2 dBm, -1.470 at -4 dBm, -0.380 at -10 dBm | 1.3083 | 2.769 |
-| ff_cold_slowpass | high | 14.93 | 382.8 | -3.159e+04 | 0.1591 | +1.263 at -6 dBm, +0.960 at -10 dBm, +0.244 at -16 dBm | 1.2913 | 4.599 |
-| ff_cold_slowpass | low | 16.57 | -533 | 4085 | 0.2674 | +0.017 at -2 dBm, +0.781 at -4 dBm, +0.773 at -10 dBm | 1.3093 | 4.718 |
+| tt | high | 4.989 | 40.1 | -1.01e+04 | 0.1643 | +0.093 at -6 dBm, +0.298 at -10 dBm, +0.079 at -16 dBm | 1.1698 | 0.231 |
+| tt | low | 2.447 | -136.8 | 913.2 | 0.2823 | -1.351 at -2 dBm, -0.478 at -4 dBm, +0.090 at -10 dBm | 1.1887 | 0.220 |
+| ss_cold | high | -5.174 | 1376 | -5.204e+04 | 0.1660 | -0.439 at -6 dBm, +0.174 at -10 dBm, -0.042 at -16 dBm | 1.0523 | 0.203 |
+| ss_cold | low | 2.098 | -210.1 | 1747 | 0.2845 | -2.231 at -2 dBm, -1.144 at -4 dBm, +0.026 at -10 dBm | 1.0696 | 0.360 |
+| ff_hot_lowv | high | -0.4554 | 5.091 | -6221 | 0.1619 | -0.612 at -6 dBm, -0.056 at -10 dBm, -0.007 at -16 dBm | 1.0495 | 0.253 |
+| ff_hot_lowv | low | -2.797 | -29.97 | 231 | 0.2802 | -2.147 at -2 dBm, -1.185 at -4 dBm, -0.210 at -10 dBm | 1.0686 | 0.196 |
+| ss_hot_fastpass | high | -2.428 | -84.13 | 1234 | 0.1706 | -0.733 at -6 dBm, -0.216 at -10 dBm, -0.042 at -16 dBm | 1.2887 | 0.273 |
+| ss_hot_fastpass | low | -5.198 | 54.79 | -415.3 | 0.2949 | -2.264 at -2 dBm, -1.332 at -4 dBm, -0.354 at -10 dBm | 1.3083 | 0.213 |
+| ff_cold_slowpass | high | 14.67 | 498.2 | -3.393e+04 | 0.1594 | +1.410 at -6 dBm, +0.993 at -10 dBm, +0.244 at -16 dBm | 1.2912 | 0.105 |
+| ff_cold_slowpass | low | 16.67 | -492.9 | 3599 | 0.2679 | +0.325 at -2 dBm, +1.003 at -4 dBm, +0.799 at -10 dBm | 1.3093 | 0.166 |

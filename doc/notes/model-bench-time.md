@@ -33,3 +33,9 @@ low range) in 31 s against 124 s.
 Even so, the bench takes about 4.5 to 5.5 minutes at tt, most of it the two
 large-signal transients (about 135 s each). The low range's levels of -4
 and -2 dBm are the slowest per nanosecond.
+
+With the follower in bias_dist, `make model` on 6 cores read 275 to 387 s
+a corner (runs/model.md), beside the iip3 and noise runs of the same
+record. That is over the three minutes a corner that the bench was
+budgeted, and it stays so: the two-tone and single-tone transients are
+what the model takes its large-signal figures from.
