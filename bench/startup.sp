@@ -18,20 +18,23 @@ XHI vdd 0 vdd 0 0 inp inn outp outn lna_fixture
 .save v(vdd) i(VDD) v(xhi.xlna.xdut.xbgm.ps)
 
 * TIME STEP
-* The corners of this idle pulse force time points at most 0.95 ns apart
-* over the last 2 us, where the ripple is read, so that a bias loop ringing
-* near 100 MHz is resolved there. Elsewhere the step is held to 20 ns, and
-* ngspice's truncation-error control shortens it where the circuit moves.
-VCLOCK clock 0 pulse(0 1 58u 0.9n 0.9n 0.05n 1.9n)
-RCLOCK clock 0 1k
+* Over the last 2 us, where the ripple is read, a bias loop ringing near
+* 100 MHz must be resolved. From 58 us this idle 113 MHz sine on its own
+* 1 ohm and 1 nF holds the step under 1 ns through ngspice's truncation-
+* error control; the deck prints the largest step in that window. A pulse
+* whose breakpoints forced the step cost four minutes more a run. Elsewhere
+* the step is held to 20 ns and shortened where the circuit moves. A 50 MHz
+* sine held nothing, since 20 ns steps sample it at one phase; 113 MHz is
+* no multiple of 50 MHz.
+VCLOCK clock 0 sin(0 1 113e6 58u)
+RCLOCK clock slow 1
+CCLOCK slow 0 1n
 
 .control
 set num_threads=1
 tran 1n 60u 0 20n
 
-* TIME STEP
-* The largest step over the ripple window, which the clock's edges hold
-* under 1 ns.
+* STEP IN THE RIPPLE WINDOW
 let points = length(time)
 let later = time[1,points-1]
 let earlier = time[0,points-2]

@@ -20,17 +20,27 @@ The start point is in bench/fixture.sp. In a full `signoff run
 signoff/caustab.toml` on 8 cores after it, the 152 ac and noise runs took
 703 s together, the spec check 1379 s.
 
-The start-up deck forces the 1 ns step only over the last 2 us, where the
-ripple is read, with the idle clock of the bias bench (note: bias testbench,
-forcing a 1 ns step over the ripple window), and holds the step to 20 ns
-elsewhere. `signoff sim signoff/caustab.toml startup` on a copy, one run at
-a time beside one other:
+The start-up deck holds the step to 20 ns, and under 1 ns only over the
+last 2 us, where the ripple is read. The first fix did that with the idle
+pulse of the bias bench (note: bias testbench, forcing a 1 ns step over the
+ripple window), but its breakpoints still cost four minutes a run, and CI
+on a clean clone, beside one other run on two cores, took 32 min 54 s
+(spec 1261 s, faults 654 s). The deck now holds the window's step with an
+idle 113 MHz sine on its own RC, through ngspice's truncation-error control.
+A 50 MHz sine held nothing, since the 20 ns steps sampled it at one phase.
+`signoff sim signoff/caustab.toml startup` on a copy, beside one to three
+other runs:
 
 | corner | step | settling (us) | current (mA) | ripple (%) | time (s) |
 |---|---|---|---|---|---|
 | ss_cold | 1 ns all through | 1.1588 | 6.869 | 0 | 801 |
-| ss_cold | 20 ns, 0.392 ns in the window | 1.1592 | 6.869 | 0 | 304 |
-| tt | 20 ns, 0.392 ns in the window | 0 | 7.943 | 0 | 286 |
+| ss_cold | pulse, 0.392 ns in the window | 1.1592 | 6.869 | 0 | 304 |
+| ss_cold | 20 ns, no window | 1.1592 | 6.869 | 0 | 45 |
+| ss_cold | 50 MHz sine, 20 ns in the window | 1.1592 | 6.869 | 0 | 45 |
+| ss_cold | 113 MHz sine, 0.883 ns in the window | 1.1592 | 6.869 | 0 | 114 |
+| tt | 113 MHz sine, 0.802 ns in the window | 0 | 7.943 | 0 | 119 |
+| ff_hot_lowv | 113 MHz sine, 0.825 ns in the window | 0 | 8.530 | 0 | 124 |
+| ss_cold, planted start-up fault | 113 MHz sine, 0.795 ns in the window | stuck | 0.012 | 0.69 | 115 |
 
 The deck prints step_ns, the largest step in the ripple window, so that a
-step that the clock did not hold shows in the run.
+step that the sine did not hold shows in the run.
