@@ -88,9 +88,11 @@ by 0.10 at tt. Eleven times the bound of 1 is left, and the row runs at
 every supply and temperature of every corner, so the margin is not taken
 from one point.
 
-A MODE edge with a -30 dBm tone on the extracted core, at tt and ss_cold:
-runs/mode-change.md (`make mode-change`) gives the time until the output
-amplitude is within 0.5 and 0.1 dB of its final value in both directions.
+With a -30 dBm tone on the extracted core, the output amplitude is within
+0.1 dB of its final value 0.200 us after a MODE edge at tt and 0.295 us at
+ss_cold, the worse direction in each, and within 0.5 dB after 0.145 and
+0.220 us (`make mode-change`, runs/mode-change.md). Before the follower it
+took 3 us to come within 0.1 dB on the schematic core at tt.
 
 ## Model
 
