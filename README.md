@@ -84,7 +84,7 @@ listed in signoff/pending.
 
 The follower lowered the least common-mode K by 0.035 at its worst point
 (11.517 against 11.552 before, ff_cold_slowpass at 85 C and 1.08 V) and
-by 0.10 at tt. Eleven times the bound of 1 is left, and the row runs at
+by 0.10 at tt (runs/corners.md, against its version before the follower). Eleven times the bound of 1 is left, and the row runs at
 every supply and temperature of every corner, so the margin is not taken
 from one point.
 
@@ -117,7 +117,7 @@ bench model); a missing or garbled file stops the model with a message.
 tt, 27 C and 1.2 V, then prints the rows of the chosen range with signoff's verdict on
 each. `make test` runs the tcltest suites and our own layout-rule script, then
 `signoff run` on each configuration in signoff/, then prints
-signoff/pending. On 8 cores the whole of it took CI_TIME
+signoff/pending. On 8 cores the whole of it took 19 minutes 37 seconds
 (`bash .ci/run` on a clean clone, 2026-12-24), most of it the two-tone
 transients, the model bench and the planted start-up fault's rerun.
 

@@ -44,3 +44,6 @@ other runs:
 
 The deck prints step_ns, the largest step in the ripple window, so that a
 step that the sine did not hold shows in the run.
+
+After both fixes, `bash .ci/run` on a clean clone with an empty HOME, with
+nothing else running, took 19 min 37 s: spec 922 s, faults 197 s.
