@@ -84,9 +84,10 @@ listed in signoff/pending.
 
 The follower lowered the least common-mode K by 0.035 at its worst point
 (11.517 against 11.552 before, ff_cold_slowpass at 85 C and 1.08 V) and
-by 0.10 at tt (runs/corners.md, against its version before the follower). Eleven times the bound of 1 is left, and the row runs at
-every supply and temperature of every corner, so the margin is not taken
-from one point.
+by 0.10 at tt (runs/corners.md, against its version before the
+follower). Eleven times the bound of 1 is left, and the row runs at every
+supply and temperature of every corner, so the margin is not taken from
+one point.
 
 With a -30 dBm tone on the extracted core, the output amplitude is within
 0.1 dB of its final value 0.200 us after a MODE edge at tt and 0.295 us at

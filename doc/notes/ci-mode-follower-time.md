@@ -6,8 +6,8 @@ CI on a clean clone failed after 3622 s. Two causes:
   (note: operating point of the follower at the hot slow corner), ngspice
   fell back to gmin and source stepping at ss_hot_fastpass and at the cold
   points of ss_cold. The ac runs there took up to 264 s each instead of
-  seconds, and the ac bench runs 106 times in CI (45 corner points, 70
-  mismatch samples less the shared ones, and the step fault's 45). The
+  seconds, and the ac bench runs 106 times in the spec check (the 45
+  corner points and the mismatch samples) and 45 more for the step fault. The
   model bench refused the stepping at ss_hot_fastpass, which failed the
   model row.
 - The start-up transient. With the follower, the start-up bench's 60 us at
