@@ -124,6 +124,30 @@ mode-change: netlist layout
 	tclsh tools/mode_change.tcl runs/mode-change.toml build/mode-change $(CORES) > build/mode-change.md
 	mv build/mode-change.md runs/mode-change.md
 
+# DATASHEET
+# doc/datasheet.md and its plots from the records in runs/, the last signoff
+# run's spec/values.csv and the curve benches of runs/datasheet.toml. Where
+# that signoff run is missing it is made first, which takes about 20 minutes
+# on 8 cores. gnuplot is installed as CI installs its packages.
+SIGNOFF_OUT ?= build/signoff/caustab
+SIGNOFF_COMMAND ?= signoff run $(CONFIG)
+RECORDS ?= runs
+CURVES_COMMAND = signoff sim runs/datasheet.toml ac_curve noise_curve startup_curve mode_curve \
+  --corner tt,ss_cold,ff_hot_lowv --samples 0 -j $(CORES) --out build/datasheet/curves
+.PHONY: datasheet
+datasheet: netlist layout layout-plot
+	@command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not installed" >&2; exit 1; }
+	@if [ ! -f $(SIGNOFF_OUT)/spec/values.csv ]; then \
+	  if [ "$(SIGNOFF_OUT)" != build/signoff/caustab ]; then echo "datasheet: $(SIGNOFF_OUT)/spec/values.csv is missing" >&2; exit 1; fi; \
+	  echo "datasheet: no spec/values.csv in $(SIGNOFF_OUT), so running $(SIGNOFF_COMMAND) first"; \
+	  $(SIGNOFF_COMMAND) || test -f $(SIGNOFF_OUT)/spec/values.csv || exit 1; \
+	fi
+	rm -rf build/datasheet/curves && mkdir -p build/datasheet
+	$(CURVES_COMMAND) > build/datasheet/curves.log 2>&1 || { tail -20 build/datasheet/curves.log; exit 1; }
+	tclsh tools/datasheet.tcl $(CONFIG) $(SIGNOFF_OUT) "$(SIGNOFF_COMMAND)" build/datasheet/curves \
+	  "$(CURVES_COMMAND)" $(RECORDS) build/datasheet doc/datasheet
+
 # TESTS
 tcltest:
 	tclsh tests/all.tcl

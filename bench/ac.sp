@@ -51,8 +51,10 @@ wrdata zin_hi.dat zin_re zin_im
 
 * HIGH-RANGE PEAK
 * A parabola through the largest point and its neighbours, on a 10 MHz grid.
+* The sweep is kept in gain_hi.dat for the datasheet.
 ac lin 201 1.6e9 3.6e9
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+wrdata gain_hi.dat gain
 let top = vecmax(gain)
 let k = vecmax(vector(length(gain)) * (gain ge top))
 let curve = (gain[k-1] - 2*gain[k] + gain[k+1])
@@ -93,6 +95,7 @@ wrdata zin_lo.dat zin_re zin_im
 * LOW-RANGE PEAK
 ac lin 201 1.6e9 3.6e9
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+wrdata gain_lo.dat gain
 let top = vecmax(gain)
 let k = vecmax(vector(length(gain)) * (gain ge top))
 let curve = (gain[k-1] - 2*gain[k] + gain[k+1])

@@ -67,5 +67,18 @@ meas tran mirror_max max mirror_drop from=58u to=60u
 meas tran mirror_min min mirror_drop from=58u to=60u
 let ripple_pct = (mirror_max - mirror_min) / mirror_mean * 100
 print ripple_pct
+
+* RAMP WAVEFORM
+* Supply and its current every 100 ns, interpolated onto a plot of their own
+* so that the file stays small, for the datasheet.
+set ramp = $curplot
+setplot new
+compose time start=0 stop=60u step=100n
+setscale time
+let vdd = interpolate({$ramp}.vdd)
+let idd = interpolate({$ramp}.idd)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat vdd idd
 .endc
 .end

@@ -143,6 +143,7 @@ transients, the model bench and the planted start-up fault's rerun.
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
 | `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
 | `mismatch` | 30 mismatch samples at tt and at the lowest-gain point (LOWEST_POINT), into build/mismatch.md for runs/mismatch.md |
+| `datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the records in runs/, the last `signoff run`'s spec/values.csv and curve runs of runs/datasheet.toml (about 10 minutes on 2 cores); where build/signoff/caustab/spec/values.csv is missing it runs `signoff run signoff/caustab.toml` first (about 20 minutes on 8 cores), and it installs gnuplot-nox when gnuplot is missing |
 | `clean` | removes build/ |
 
 ## Tools
