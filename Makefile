@@ -94,7 +94,7 @@ layout-rules: layout
 # RECORDED SWEEPS
 # Outside CI. Each writes its record in runs/ with the commands behind it.
 LOWEST_POINT ?= ff_cold_slowpass -40 1.08
-.PHONY: corners spread mismatch
+.PHONY: corners spread mismatch linearity process-mc
 corners: netlist layout
 	tclsh tools/corners.tcl $(CONFIG) build/corners $(CORES) > build/corners.md
 	mv build/corners.md runs/corners.md
@@ -108,6 +108,18 @@ mismatch: netlist layout
 	  echo; echo "## Lowest-gain point ($(LOWEST_POINT))"; echo; \
 	  tclsh tools/record.tcl mismatch $(CONFIG) $(LOWEST_POINT) build/mismatch/lowest $(CORES); } > build/mismatch.md
 	@echo "build/mismatch.md holds the tables for runs/mismatch.md"
+
+# After the model record, the model's compression in Icarus on the model
+# bench's parameters beside single-tone staircases on the transistors at
+# each corner's own point, and the largest input inside the device ratings.
+linearity: model
+	tclsh tools/linearity.tcl $(CONFIG) build/model build/linearity $(CORES) > build/linearity.md
+	mv build/linearity.md runs/linearity.md
+
+# The ac bench over seeds 1 to 100 of the kit's statistical libraries at tt.
+process-mc: netlist layout
+	tclsh tools/process_mc.tcl $(CONFIG) build/process-mc $(CORES) > build/process-mc.md
+	mv build/process-mc.md runs/process-mc.md
 
 # RECORDED MODEL RUN
 # The model bench, the iip3 bench and the noise bench at each corner's own

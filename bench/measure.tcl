@@ -345,6 +345,132 @@ proc measure::singleTone {path frequency start stop} {
             gain_db [expr {20.0 * log10($outputAmplitude / $inputAmplitude)}]]
 }
 
+# TERMINAL VOLTAGES
+# The largest voltage between two terminals of any device in each window
+# (T0 T1) of a table of node voltages on a uniform grid. A device is {name
+# drain gate source bulk}, each terminal a column of the table or 0 for
+# ground. The pairs are those that the kit rates (vgs, vgd, vgb, vds, vdb,
+# vsb). A tie keeps the device listed first, and its first pair.
+proc measure::terminalVoltages {path devices windows} {
+    if {[llength $devices] == 0 || [llength $windows] == 0} {
+        error "no devices or no windows"
+    }
+    set pairs {vgs {2 3} vgd {2 1} vgb {2 4} vds {1 3} vdb {1 4} vsb {3 4}}
+    set wanted {time}
+    foreach device $devices {
+        if {[llength $device] != 5} {
+            error "a device is a name and four terminals, got \"$device\""
+        }
+        foreach node [lrange $device 1 end] {
+            if {$node ne "0" && $node ni $wanted} {
+                lappend wanted $node
+            }
+        }
+    }
+    set rows [columns [readTable $path] $wanted]
+    set columnPairs [lmap device $devices {
+        lmap {pair terminals} $pairs {
+            lmap terminal $terminals {lsearch -exact $wanted [lindex $device $terminal]}
+        }
+    }]
+
+    # Each pair of columns is swept once, however many devices share it.
+    set results {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            error "a window is a start and a stop, got \"$window\""
+        }
+        lassign $window start stop
+        lassign [window $rows [number $start T0] [number $stop T1] $path] samples
+        set swept {}
+        set worst ""
+        foreach device $devices devicePairs $columnPairs {
+            foreach {pair terminals} $pairs columns $devicePairs {
+                if {![dict exists $swept $columns]} {
+                    lassign $columns first second
+                    set largest [list -1.0 0.0 0.0]
+                    foreach row $samples {
+                        set value [expr {($first < 0 ? 0.0 : [lindex $row $first])
+                                - ($second < 0 ? 0.0 : [lindex $row $second])}]
+                        if {abs($value) > [lindex $largest 0]} {
+                            set largest [list [expr {abs($value)}] $value [lindex $row 0]]
+                        }
+                    }
+                    dict set swept $columns $largest
+                }
+                lassign [dict get $swept $columns] voltage value time
+                if {$worst eq "" || $voltage > [dict get $worst voltage]} {
+                    set worst [dict create voltage $voltage value $value pair $pair \
+                            device [lindex $device 0] time $time]
+                }
+            }
+        }
+        lappend results $worst
+    }
+    return $results
+}
+
+# SAMPLE STATISTICS
+# Least, greatest, mean and sigma (n - 1) of a list of numbers.
+proc measure::statistics {values} {
+    if {[llength $values] < 2} {
+        error "sigma needs at least two values, got [llength $values]"
+    }
+    set numbers [lmap value $values {number $value value}]
+    set mean [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+    set sum 0.0
+    foreach value $numbers {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [dict create least [tcl::mathfunc::min {*}$numbers] \
+            greatest [tcl::mathfunc::max {*}$numbers] mean $mean \
+            sigma [expr {sqrt($sum / ([llength $numbers] - 1))}]]
+}
+
+# FIRST CROSSING
+# The first level at which a curve of points {level value}, in rising level,
+# reaches THRESHOLD going up (rising) or down (falling), interpolated
+# between the points on either side. Returns "" when it never does. A curve
+# that starts at or beyond the threshold has nothing to bracket the crossing
+# and is refused.
+proc measure::firstCrossing {points threshold direction} {
+    set threshold [number $threshold THRESHOLD]
+    if {$direction ni {rising falling}} {
+        error "direction must be rising or falling, got \"$direction\""
+    }
+    if {[llength $points] < 2} {
+        error "a curve needs at least two points, got [llength $points]"
+    }
+    set curve {}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "a point is a level and a value, got \"$point\""
+        }
+        lassign $point level value
+        set level [number $level level]
+        set value [number $value value]
+        if {[llength $curve] && $level <= [lindex $curve end 0]} {
+            error "levels must rise, got $level after [lindex $curve end 0]"
+        }
+        lappend curve [list $level $value]
+    }
+
+    set sign [expr {$direction eq "rising" ? 1.0 : -1.0}]
+    if {$sign * ([lindex $curve 0 1] - $threshold) >= 0} {
+        error "the curve starts at or beyond $threshold"
+    }
+    set previous [lindex $curve 0]
+    foreach point [lrange $curve 1 end] {
+        lassign $point level value
+        if {$sign * ($value - $threshold) >= 0} {
+            lassign $previous level0 value0
+            return [expr {$level0 + ($threshold - $value0) / ($value - $value0) * ($level - $level0)}]
+        }
+        set previous $point
+    }
+    return ""
+}
+
 # ODD LAW
 # Fits y = x (1 + c3 x^2 + c5 x^4 + c7 x^6) to single-tone gains. Each point
 # is an input amplitude A and the tone's gain over the small-signal gain,

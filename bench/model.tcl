@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] command.tcl]
 
 # SETTINGS
 # The single-tone levels are available power from the 50 ohm source, in
@@ -10,76 +10,7 @@ set settlePeriods 8
 set windowPeriods 5
 set bandDb 0.1
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; the model bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-set root [pwd]
-set dir [environment SIGNOFF_DIR]
-set header [environment SIGNOFF_HEADER]
-set netlist [environment SIGNOFF_NETLIST]
-set corner [environment SIGNOFF_CORNER]
-set temperature [measure::number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
-set supply [measure::number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-foreach path [list $dir $header $netlist] {
-    if {![file exists $path]} {
-        fail "$path does not exist"
-    }
-}
-cd $dir
-
-# DECKS
-# The netlist brings the extracted core and the schematic cells, so the
-# core's own schematic is not included here.
-proc deck {name title body} {
-    set text "$title\n"
-    foreach path [list $::header $::netlist $::root/spice/coils.sp $::root/spice/caustab.sp \
-            $::root/bench/fixture.sp] {
-        append text ".include $path\n"
-    }
-    append text "\nVDD vdd 0 {vdd}\n$body.end\n"
-    set channel [open $name.sp w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# A run fails on a non-zero exit and on any error that ngspice reports
-# while still exiting 0, such as a failed measurement.
-proc spice {name} {
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        fail "ngspice failed on $name.sp (see $::dir/$name.log): [lindex [split $message \n] 0]"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    foreach line [split $log \n] {
-        if {[regexp -nocase {error|failed|timestep too small|singular matrix|no convergence} $line]} {
-            fail "$name.sp: $line"
-        }
-    }
-    return $log
-}
-
-# Figures printed by a deck as 'name = number', each exactly once.
-proc printed {log names deckName} {
-    set figures {}
-    foreach name $names {
-        set matches [regexp -all -inline -line "^$name = (\\S+)\\s*$" $log]
-        if {[llength $matches] != 2} {
-            fail "$deckName.sp printed $name [expr {[llength $matches] / 2}] times, expected once"
-        }
-        dict set figures $name [measure::number [lindex $matches 1] "$deckName $name"]
-    }
-    return $figures
-}
+start model
 
 proc complexOf {path} {
     set rows [measure::columns [measure::readTable $path] {frequency re im}]
@@ -94,12 +25,6 @@ proc magnitude {value} {
     lassign $value real imaginary
     return [expr {hypot($real, $imaginary)}]
 }
-
-set options [list \
-    "set num_threads=1" \
-    "set sqrnoise" \
-    "set wr_singlescale" \
-    "set wr_vecnames"]
 
 # BLOCK RUNS
 # One part for both ranges, MODE altered between the analyses. Gd is taken
@@ -202,10 +127,9 @@ print settle_to_lo settle_to_hi vcm_hi vcm_lo vcm_start tail_lo_db tail_hi_db
 "
 
 # LARGE SIGNAL
-# Trapezoidal at 8 ps with reltol 1e-4 reads single-tone gains within
-# 0.02 dB of 4 ps with 1e-5, at half the time. The high range first takes
-# two tones of -40 dBm at 2.44 and 2.48 GHz for IIP3: the 40 MHz spacing
-# needs a 25 ns window, where 2.440 and 2.450 GHz would need 100 ns.
+# The high range first takes two tones of -40 dBm at 2.44 and 2.48 GHz for
+# IIP3: the 40 MHz spacing needs a 25 ns window, where 2.440 and 2.450 GHz
+# would need 100 ns.
 set period [expr {1.0 / $frequency}]
 set step [expr {$period / 200.0}]
 set twoToneSettle 8e-9
@@ -213,21 +137,8 @@ set twoToneStop 33e-9
 set tone [expr {sqrt(400.0 * 1e-7) / 2.0}]
 foreach range {hi lo} {
     set start [expr {$range eq "hi" ? $twoToneStop + 0.5e-9 : 0.0}]
-    set envelope [list 0 0]
-    if {$range eq "hi"} {
-        set envelope [list 0 0 [format %.9e $start] 0]
-    }
-    set time $start
-    set windows {}
-    foreach level [dict get $levels $range] {
-        set amplitude [expr {sqrt(400.0 * 1e-3 * 10.0 ** ($level / 10.0)) / 2.0}]
-        lappend envelope [format %.9e [expr {$time + 1e-9}]] [format %.9e $amplitude]
-        set windowStart [expr {$time + $settlePeriods * $period}]
-        set time [expr {$windowStart + $windowPeriods * $period}]
-        lappend envelope [format %.9e $time] [format %.9e $amplitude]
-        lappend windows [list $level $windowStart $time]
-    }
-    dict set stairs $range $windows
+    set stair [staircase [dict get $levels $range] $frequency $settlePeriods $windowPeriods $start]
+    dict set stairs $range [dict get $stair windows]
     if {$range eq "hi"} {
         set twoTone "
 VTWO pair 0 pwl(0 $tone [format %.9e $twoToneStop] $tone [format %.9e $start] 0)
@@ -240,23 +151,8 @@ BEP emfp 0 V = v(single) * sin(6.283185307179586 * $frequency * time)
 BEN emfn 0 V = -v(single) * sin(6.283185307179586 * $frequency * time)"
         set modeLevel 0
     }
-    deck tones_$range "caustab model bench, large signal, $range range" "
-VSINGLE single 0 pwl([join $envelope { }])$twoTone
-VMODE modein 0 {$modeLevel}
-XLNA vdd 0 modein emfp emfn inp inn outp outn lna_fixture
-
-.save v(inp) v(inn) v(outp) v(outn)
-.option reltol=1e-4 vntol=1e-9
-
-.control
-[join $options \n]
-tran [format %.9e $step] [format %.9e $time] 0 8p
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-linearize vout vin
-wrdata tones_$range.dat vin vout
-.endc
-"
+    toneDeck tones_$range "caustab model bench, large signal, $range range" \
+            [dict get $stair envelope] $twoTone $modeLevel $step [dict get $stair stop]
 }
 
 # WHOLE CIRCUIT

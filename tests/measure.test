@@ -753,6 +753,175 @@ dict for {fault points} $lawFaults {
 }
 
 
+# TERMINAL VOLTAGE DATA
+# 5 GHz at 200 samples a period. The first two periods swing OUT by 0.5 V
+# about 1.2 V and OUT2 by 0.6 V, the next two by 0.7 and 0.4 V. GATE sits at
+# 0.6 V and SRC swings 0.1 V in antiphase about 0.3 V.
+set stressStep 1e-12
+set stressRows {}
+for {set i 0} {$i <= 800} {incr i} {
+    set time [expr {$i * $stressStep}]
+    set phase [expr {2.0 * acos(-1) * 5e9 * $time}]
+    set late [expr {$i >= 400}]
+    lappend stressRows [list $time [expr {1.2 + ($late ? 0.7 : 0.5) * cos($phase)}] \
+            [expr {1.2 + ($late ? 0.4 : 0.6) * cos($phase)}] 0.6 [expr {0.3 - 0.1 * cos($phase)}]]
+}
+writeTable stress.dat {time v(out) v(out2) v(gate) v(src)} $stressRows
+writeTable stress_swapped.dat {time v(src) v(gate) v(out2) v(out)} \
+        [lmap row $stressRows {list [lindex $row 0] {*}[lreverse [lrange $row 1 end]]}]
+makeFile " time v(out) v(gate)\n 0 1.2 0.6\n 1e-12 1.x2 0.6\n 2e-12 1.2 0.6" stress_garbled.dat
+
+# A cascode with its drain on OUT reads VDB = OUT. A device with its gate
+# grounded and its drain on OUT2 reads VGD = -OUT2.
+set cascode {mc v(out) v(gate) v(src) 0}
+set offDevice {moff v(out2) 0 v(src) 0}
+set stressEarly [list 0 [expr {400 * $stressStep}]]
+set stressLate [list [expr {400 * $stressStep}] [expr {800 * $stressStep}]]
+
+proc stress {file devices windows} {
+    measure::terminalVoltages [file join [temporaryDirectory] $file] $devices $windows
+}
+
+# TERMINAL VOLTAGES
+test measure-stress-1 {the cascode alone reads VDB, 1.7 V at the peak} -body {
+    set result [lindex [stress stress.dat [list $cascode] [list $stressEarly]] 0]
+    list [within [dict get $result voltage] 1.7 1e-9] [within [dict get $result value] 1.7 1e-9] \
+            [dict get $result pair] [dict get $result device] [within [dict get $result time] 0 1e-15]
+} -result {1 1 vdb mc 1}
+
+test measure-stress-2 {the off device is worse early, in either order, with its negative sign} -body {
+    set results {}
+    foreach devices [list [list $cascode $offDevice] [list $offDevice $cascode]] {
+        set result [lindex [stress stress.dat $devices [list $stressEarly]] 0]
+        lappend results [dict get $result device] [dict get $result pair] \
+                [within [dict get $result value] -1.8 1e-9]
+    }
+    set results
+} -result {moff vgd 1 moff vgd 1}
+
+test measure-stress-3 {the cascode is worse late, in either order} -body {
+    set results {}
+    foreach devices [list [list $cascode $offDevice] [list $offDevice $cascode]] {
+        set result [lindex [stress stress.dat $devices [list $stressLate]] 0]
+        lappend results [dict get $result device] [within [dict get $result voltage] 1.9 1e-9]
+    }
+    set results
+} -result {mc 1 mc 1}
+
+test measure-stress-4 {each window reads its own worst} -body {
+    lmap result [stress stress.dat [list $cascode $offDevice] [list $stressEarly $stressLate]] {
+        format "%s %.6f" [dict get $result device] [dict get $result voltage]
+    }
+} -result {{moff 1.800000} {mc 1.900000}}
+
+test measure-stress-5 {columns are found by name} -body {
+    set result [lindex [stress stress_swapped.dat [list $cascode $offDevice] [list $stressEarly]] 0]
+    list [dict get $result device] [within [dict get $result voltage] 1.8 1e-9]
+} -result {moff 1}
+
+test measure-stress-6 {drain to source counts the antiphase swing of both} -body {
+    set result [lindex [stress stress.dat {{mds v(out) v(gate) v(src) v(gate)}} [list $stressLate]] 0]
+    list [dict get $result pair] [within [dict get $result voltage] 1.7 1e-9]
+} -result {vds 1}
+
+test measure-stress-7 {a tie keeps the device listed first} -body {
+    set twin {mtwin v(out) v(gate) v(src) 0}
+    dict get [lindex [stress stress.dat [list $twin $cascode] [list $stressEarly]] 0] device
+} -result mtwin
+
+set stressFaults [list \
+    missingColumn [list stress.dat {{mx v(out) v(absent) 0 0}} [list $stressEarly]] \
+    garbled [list stress_garbled.dat {{mx v(out) v(gate) 0 0}} {{0 2e-12}}] \
+    missingFile [list stress_absent.dat [list $cascode] [list $stressEarly]] \
+    shortDevice [list stress.dat {{mx v(out) v(gate) 0}} [list $stressEarly]] \
+    noDevices [list stress.dat {} [list $stressEarly]] \
+    noWindows [list stress.dat [list $cascode] {}] \
+    outside [list stress.dat [list $cascode] {{0 1e-9}}] \
+    offGrid [list stress.dat [list $cascode] {{0.5e-12 100.5e-12}}] \
+    badWindow [list stress.dat [list $cascode] {{0 1e-10 2e-10}}]]
+dict for {fault arguments} $stressFaults {
+    test measure-stress-$fault "terminalVoltages refuses fault $fault" -body {
+        stress {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+# FIRST CROSSING
+set rampPoints {{-4 1.0} {-3 1.2} {-2 1.4} {-1 1.6} {0 1.8}}
+
+test measure-cross-1 {a rising ramp reaches 1.5 halfway between its points} -body {
+    within [measure::firstCrossing $rampPoints 1.5 rising] -1.5 1e-12
+} -result 1
+
+test measure-cross-2 {a point on the threshold is the crossing} -body {
+    within [measure::firstCrossing $rampPoints 1.6 rising] -1 1e-12
+} -result 1
+
+test measure-cross-3 {the same points cross each way at their own place} -body {
+    set points {{0 0} {1 -2} {2 2}}
+    list [within [measure::firstCrossing $points 1 rising] 1.75 1e-12] \
+            [within [measure::firstCrossing $points -1 falling] 0.5 1e-12]
+} -result {1 1}
+
+test measure-cross-4 {the first of two crossings is read} -body {
+    within [measure::firstCrossing {{0 1} {1 2} {2 1} {3 2}} 1.5 rising] 0.5 1e-12
+} -result 1
+
+test measure-cross-5 {a curve that never reaches the threshold reads empty} -body {
+    list [measure::firstCrossing $rampPoints 2.0 rising] \
+            [measure::firstCrossing {{-40 0} {-10 0.3} {0 -0.4}} -1 falling]
+} -result {{} {}}
+
+test measure-cross-6 {a compression curve reads its 1 dB point} -body {
+    within [measure::firstCrossing {{-40 0} {-10 -0.5} {-5 -1.5} {0 -3}} -1 falling] -7.5 1e-12
+} -result 1
+
+set crossFaults {
+    onePoint {{{-4 1.0}} 1.5 rising}
+    falling {{{-4 1.0} {-5 1.2}} 1.5 rising}
+    repeated {{{-4 1.0} {-4 1.2}} 1.5 rising}
+    garbled {{{-4 1.0} {-3 1.x2}} 1.5 rising}
+    shortPoint {{{-4 1.0} {-3}} 1.5 rising}
+    direction {{{-4 1.0} {-3 1.2}} 1.5 up}
+    threshold {{{-4 1.0} {-3 1.2}} 1.x5 rising}
+    startsBeyond {{{-4 1.6} {-3 1.8}} 1.5 rising}
+}
+dict for {fault arguments} $crossFaults {
+    test measure-cross-$fault "firstCrossing refuses fault $fault" -body {
+        measure::firstCrossing {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+
+# SAMPLE STATISTICS
+test measure-stats-1 {1 to 4 has sigma sqrt(5/3) over n - 1} -body {
+    set result [measure::statistics {1 2 3 4}]
+    list [dict get $result least] [dict get $result greatest] \
+            [within [dict get $result mean] 2.5 1e-12] \
+            [within [dict get $result sigma] 1.2909944487 1e-9]
+} -result {1.0 4.0 1 1}
+
+test measure-stats-2 {the other order and twice the spread} -body {
+    set result [measure::statistics {8 6 4 2}]
+    list [dict get $result least] [dict get $result greatest] \
+            [within [dict get $result sigma] 2.5819888975 1e-9]
+} -result {2.0 8.0 1}
+
+test measure-stats-3 {equal values have no spread} -body {
+    dict get [measure::statistics {17.8 17.8 17.8}] sigma
+} -result 0.0
+
+set statsFaults {
+    empty {}
+    oneValue {17.8}
+    garbled {17.8 17.x9}
+}
+dict for {fault values} $statsFaults {
+    test measure-stats-$fault "statistics refuses fault $fault" -body {
+        measure::statistics $values
+    } -returnCodes error -match glob -result *
+}
+
+
 cleanupTests
 if {$ownScratch ne ""} {
     file delete -force $ownScratch
