@@ -476,6 +476,98 @@ proc measure::k {path fmin fmax name} {
     return [dict create $name [lindex $least 0] ${name}_freq [lindex $least 1]]
 }
 
+# LOOP GAIN
+# Middlebrook's double injection at one break, so the loading of either side
+# is kept. The voltage run drives VLOOP (x = y + v) and gives Tv = -v_y/v_x.
+# The current run drives 1 A into y with VLOOP at zero, and i(VLOOP), the
+# current from x into the source, gives Ti = i_y/i_x with i_x = -i(VLOOP)
+# and i_y = 1 - i_x. Then T = (Tv Ti - 1) / (Tv + Ti + 2), positive at low
+# frequency for negative feedback.
+proc measure::complexDivide {ar ai br bi} {
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0.0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+            [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc measure::loopGain {voltagePath currentPath} {
+    set voltageRows [columns [readTable $voltagePath] {frequency vx_re vx_im vy_re vy_im}]
+    set currentRows [columns [readTable $currentPath] {frequency iloop_re iloop_im}]
+    checkIncreasing $voltageRows frequency $voltagePath
+    if {[llength $voltageRows] != [llength $currentRows]} {
+        error "$currentPath: [llength $currentRows] frequencies, $voltagePath has [llength $voltageRows]"
+    }
+    set result {}
+    foreach voltageRow $voltageRows currentRow $currentRows {
+        lassign $voltageRow frequency vxr vxi vyr vyi
+        lassign $currentRow currentFrequency ilr ili
+        if {abs($currentFrequency - $frequency) > 1e-6 * $frequency} {
+            error "$currentPath: frequency $currentFrequency where $voltagePath has $frequency"
+        }
+        if {[catch {
+            lassign [complexDivide [expr {-$vyr}] [expr {-$vyi}] $vxr $vxi] tvr tvi
+            lassign [complexDivide [expr {1.0 + $ilr}] $ili [expr {-$ilr}] [expr {-$ili}]] tir tii
+            set numeratorReal [expr {$tvr * $tir - $tvi * $tii - 1.0}]
+            set numeratorImaginary [expr {$tvr * $tii + $tvi * $tir}]
+            lassign [complexDivide $numeratorReal $numeratorImaginary \
+                    [expr {$tvr + $tir + 2.0}] [expr {$tvi + $tii}]] tr ti
+        }]} {
+            error "$voltagePath: loop gain undefined at $frequency Hz"
+        }
+        lappend result [list $frequency $tr $ti]
+    }
+    return $result
+}
+
+# Phase is unwrapped from the lowest frequency, where the loop gain must be
+# above 1 and positive. Every downward crossing of 1 counts, and the least
+# margin is kept.
+proc measure::phaseMargin {rows name} {
+    set name [figureName $name]
+    lassign [lindex $rows 0] frequency real imaginary
+    set magnitude [expr {hypot($real, $imaginary)}]
+    if {$magnitude <= 1.0} {
+        error "loop gain is $magnitude at $frequency Hz, not above 1"
+    }
+    if {$real <= 0.0} {
+        error "loop gain at $frequency Hz is not positive, the feedback is not negative"
+    }
+    set result [dict create ${name}_dc_db [expr {20.0 * log10($magnitude)}]]
+    set pi [expr {acos(-1)}]
+    set angle [expr {atan2($imaginary, $real)}]
+    set previous [list $frequency $magnitude $angle $angle]
+    set least ""
+    foreach row [lrange $rows 1 end] {
+        lassign $previous lastFrequency lastMagnitude lastPhase lastAngle
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set angle [expr {atan2($imaginary, $real)}]
+        set step [expr {$angle - $lastAngle}]
+        set phase [expr {$lastPhase + $step - 2.0 * $pi * round($step / (2.0 * $pi))}]
+        if {$lastMagnitude > 1.0 && $magnitude <= 1.0} {
+            set fraction [expr {log($lastMagnitude) / (log($lastMagnitude) - log($magnitude))}]
+            set crossing [expr {exp(log($lastFrequency) + $fraction * (log($frequency) - log($lastFrequency)))}]
+            set crossingPhase [expr {$lastPhase + $fraction * ($phase - $lastPhase)}]
+            set margin [expr {180.0 + $crossingPhase * 180.0 / $pi}]
+            if {$least eq "" || $margin < [lindex $least 0]} {
+                set least [list $margin $crossing]
+            }
+        }
+        set previous [list $frequency $magnitude $phase $angle]
+    }
+    if {$least eq ""} {
+        error "loop gain never falls to 1 below [lindex $previous 0] Hz"
+    }
+    if {[lindex $previous 1] > 1.0} {
+        error "loop gain is above 1 again at [lindex $previous 0] Hz"
+    }
+    dict set result ${name}_pm_deg [lindex $least 0]
+    dict set result ${name}_crossover_hz [lindex $least 1]
+    return $result
+}
+
 # MODE-CHANGE SETTLING
 # MODE falls to the low range and rises back. After a falling edge the
 # steering line (vstr) is the one switched on, after a rising edge the

@@ -753,6 +753,161 @@ dict for {fault points} $lawFaults {
 }
 
 
+# LOOP GAIN
+# A forward gain A(f) = A0 / ((1 + jf/p1)(1 + jf/p2)) drives a 1 kohm output
+# into the 1 pF input of the other side, so the true loop gain is
+# A Zx / (Zx + Zo). The two injection runs are written as a simulator would
+# see them.
+proc complexProduct {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complexQuotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc twoPole {frequency gain first second} {
+    complexQuotient [list $gain 0.0] \
+            [complexProduct [list 1.0 [expr {$frequency / $first}]] [list 1.0 [expr {$frequency / $second}]]]
+}
+
+proc loadedLoop {frequencies gain first second} {
+    set voltageRows {}
+    set currentRows {}
+    set expected {}
+    foreach frequency $frequencies {
+        set forward [twoPole $frequency $gain $first $second]
+        set zx [list 0.0 [expr {-1.0 / (2.0 * acos(-1) * $frequency * 1e-12)}]]
+        set zo {1000.0 0.0}
+        lassign $forward ar ai
+        lassign [complexQuotient $zo $zx] qr qi
+        set vx [complexQuotient {1.0 0.0} [list [expr {1.0 + $ar + $qr}] [expr {$ai + $qi}]]]
+        set vy [list [expr {[lindex $vx 0] - 1.0}] [lindex $vx 1]]
+        lassign [complexQuotient {1.0 0.0} $zx] yxr yxi
+        lassign [complexQuotient [list [expr {1.0 + $ar}] $ai] $zo] yor yoi
+        set common [complexQuotient {1.0 0.0} [list [expr {$yxr + $yor}] [expr {$yxi + $yoi}]]]
+        set ix [complexProduct $common [list $yxr $yxi]]
+        lappend voltageRows [list $frequency {*}$vx {*}$vy]
+        lappend currentRows [list $frequency [expr {-[lindex $ix 0]}] [expr {-[lindex $ix 1]}]]
+        lappend expected [complexQuotient [complexProduct $forward $zx] \
+                [list [expr {[lindex $zx 0] + 1000.0}] [lindex $zx 1]]]
+    }
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} $voltageRows
+    writeTable loop_current.dat {frequency iloop_re iloop_im} $currentRows
+    return $expected
+}
+
+proc decades {low high perDecade} {
+    set frequencies {}
+    set count [expr {int(round(log10($high / $low) * $perDecade))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend frequencies [expr {$low * 10.0 ** (double($index) / $perDecade)}]
+    }
+    return $frequencies
+}
+
+# Rows from magnitude and phase in degrees.
+proc polarRows {points} {
+    set rows {}
+    foreach {frequency magnitude degrees} $points {
+        set radians [expr {$degrees * acos(-1) / 180.0}]
+        lappend rows [list $frequency [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    return $rows
+}
+
+test measure-loop-1 {the loop gain keeps the loading of both sides} -body {
+    set frequencies [decades 1e3 1e10 20]
+    set expected [loadedLoop $frequencies 1000.0 1e3 1e6]
+    set rows [measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]]
+    set worst 0.0
+    foreach row $rows truth $expected {
+        lassign $row -> real imaginary
+        lassign $truth trueReal trueImaginary
+        set size [expr {hypot($trueReal, $trueImaginary)}]
+        set error [expr {hypot($real - $trueReal, $imaginary - $trueImaginary) / ($size + 1e-3)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    expr {$worst < 1e-4}
+} -result 1
+
+test measure-loop-2 {a two-pole loop's margin and crossover} -body {
+    set frequencies [decades 1e2 1e9 100]
+    set rows {}
+    foreach frequency $frequencies {
+        lappend rows [list $frequency {*}[twoPole $frequency 1000.0 1e3 1e6]]
+    }
+    set result [measure::phaseMargin $rows loop]
+
+    # Crossover of |T| = 1 by bisection on the closed form.
+    set low 1e3
+    set high 1e8
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [twoPole $middle 1000.0 1e3 1e6] real imaginary
+        if {hypot($real, $imaginary) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set crossing [expr {sqrt($low * $high)}]
+    set margin [expr {180.0 - (atan($crossing / 1e3) + atan($crossing / 1e6)) * 180.0 / acos(-1)}]
+    list [within [dict get $result loop_pm_deg] $margin 0.05] \
+            [within [dict get $result loop_crossover_hz] $crossing [expr {0.002 * $crossing}]] \
+            [within [dict get $result loop_dc_db] [expr {60.0 - 10.0 * log10(1.0101)}] 0.001] \
+            [expr {$margin > 45 && $margin < 60}]
+} -result {1 1 1 1}
+
+test measure-loop-3 {of two crossings the smaller margin is kept, later} -body {
+    set rows [polarRows {1e3 10 0  1e4 2 -60  1e5 0.5 -90  1e6 2 -100  1e7 0.5 -150  1e8 0.1 -170}]
+    set result [measure::phaseMargin $rows loop]
+    list [within [dict get $result loop_pm_deg] 55.0 1e-9] [within [dict get $result loop_crossover_hz] 3.16227766e6 1e1]
+} -result {1 1}
+
+test measure-loop-4 {of two crossings the smaller margin is kept, earlier} -body {
+    set rows [polarRows {1e3 10 0  1e4 2 -140  1e5 0.5 -150  1e6 2 -100  1e7 0.5 -110  1e8 0.1 -170}]
+    set result [measure::phaseMargin $rows loop]
+    list [within [dict get $result loop_pm_deg] 35.0 1e-9] [within [dict get $result loop_crossover_hz] 3.16227766e4 1e-1]
+} -result {1 1}
+
+test measure-loop-5 {phase is unwrapped through -180 degrees} -body {
+    set rows [polarRows {1e3 10 0  1e4 5 -120  1e5 2 -170  1e6 0.5 -200  1e7 0.1 -250}]
+    within [dict get [measure::phaseMargin $rows loop] loop_pm_deg] -5.0 1e-9
+} -result 1
+
+set loopFaults {
+    belowOne {1e3 0.5 0  1e4 0.2 -90}
+    positiveFeedback {1e3 10 180  1e4 0.5 90}
+    neverCrosses {1e3 10 0  1e4 5 -90}
+    risesAgain {1e3 10 0  1e4 0.5 -90  1e5 2 -120}
+}
+dict for {fault points} $loopFaults {
+    test measure-loop-$fault "phaseMargin refuses fault $fault" -body {
+        measure::phaseMargin [polarRows $points] loop
+    } -returnCodes error -match glob -result *
+}
+
+test measure-loop-frequencies {injection runs at other frequencies are refused} -body {
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} {{1e3 1 0 -9 0} {1e4 1 0 -9 0}}
+    writeTable loop_current.dat {frequency iloop_re iloop_im} {{1e3 -0.1 0} {2e4 -0.1 0}}
+    measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]
+} -returnCodes error -match glob -result {*frequency*}
+
+test measure-loop-column {a missing current column is refused} -body {
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} {{1e3 1 0 -9 0}}
+    writeTable loop_current.dat {frequency iloop_re} {{1e3 -0.1}}
+    measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]
+} -returnCodes error -match glob -result {*iloop_im*}
+
 cleanupTests
 if {$ownScratch ne ""} {
     file delete -force $ownScratch
