@@ -94,7 +94,7 @@ layout-rules: layout
 # RECORDED SWEEPS
 # Outside CI. Each writes its record in runs/ with the commands behind it.
 LOWEST_POINT ?= ff_cold_slowpass -40 1.08
-.PHONY: corners spread mismatch
+.PHONY: corners spread mismatch rsh-sweep
 corners: netlist layout
 	tclsh tools/corners.tcl $(CONFIG) build/corners $(CORES) > build/corners.md
 	mv build/corners.md runs/corners.md
@@ -108,6 +108,12 @@ mismatch: netlist layout
 	  echo; echo "## Lowest-gain point ($(LOWEST_POINT))"; echo; \
 	  tclsh tools/record.tcl mismatch $(CONFIG) $(LOWEST_POINT) build/mismatch/lowest $(CORES); } > build/mismatch.md
 	@echo "build/mismatch.md holds the tables for runs/mismatch.md"
+
+# The rppd sheet at 0.8 to 1.2 of typical, with a plain shunt load beside
+# the compensated one in a patched copy of the project under build/.
+rsh-sweep: netlist layout
+	tclsh tools/rsh_sweep.tcl runs/rsh-sweep.toml runs/plain-shunt.patch build/rsh-sweep $(CORES) > build/rsh-sweep.md
+	mv build/rsh-sweep.md runs/rsh-sweep.md
 
 # RECORDED MODEL RUN
 # The model bench, the iip3 bench and the noise bench at each corner's own

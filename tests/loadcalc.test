@@ -169,6 +169,32 @@ test loadcalc-derivative-2 {the same bound is broken by an undamped Rser} -body 
     within [lindex $values 0] [lindex $values 1] 1e-3
 } -result 0
 
+# PLAIN SHUNT
+test loadcalc-plain-1 {the plain shunt for 90 ohm across the coil alone is 109.3 ohm} -body {
+    within [dict get [loadcalc::solve [loadcalc::parse $caustab]] rpar_plain] 109.3 0.1
+} -result 1
+
+test loadcalc-plain-2 {the plain shunt meets RL at the unit and moves with it} -body {
+    set result [loadcalc::solve [loadcalc::parse $caustab]]
+    set moves {}
+    foreach scale {0.8 1.2} expected {-1.63 1.28} {
+        lappend moves [within [expr {20 * log10([dict get $result zl_plain_s$scale] / 90.0)}] \
+                $expected 0.01]
+    }
+    list [within [dict get $result zl_plain_s1.0] 90.0 1e-6] {*}$moves
+} -result {1 1 1}
+
+test loadcalc-plain-3 {the plain shunt moves ten times as far as the compensated load} -body {
+    set result [loadcalc::solve [loadcalc::parse $caustab]]
+    set matches {}
+    foreach scale {0.8 1.2} {
+        set plain [expr {abs(log10([dict get $result zl_plain_s$scale] / 90.0))}]
+        set compensated [expr {abs(log10([dict get $result zl_s$scale] / 90.0))}]
+        lappend matches [expr {$plain > 10 * $compensated}]
+    }
+    set matches
+} -result {1 1}
+
 # NO SOLUTION
 test loadcalc-refuse-1 {RL of 1.5 w0 L has no root at Q 11} -body {
     loadcalc::solve [loadcalc::parse [list L=3.0n Q=11 F0=2.44e9 RL=[expr {1.5 * $reactance}] RU=100]]
@@ -235,7 +261,7 @@ test loadcalc-unit-2 {rppd_unit through the script prints every figure} -body {
     list $code $errorText [lsort [dict keys $result]] \
             [within [dict get $result ru] 60.7 0.05] \
             [within [dict get $result n_p] [expr {[dict get $result rpar] / [dict get $result ru]}] 1e-4]
-} -result {0 {} {c_res n_p n_s rls rpar rser ru zl_s0.8 zl_s1.0 zl_s1.2} 1 1}
+} -result {0 {} {c_res n_p n_s rls rpar rpar_plain rser ru zl_plain_s0.8 zl_plain_s1.0 zl_plain_s1.2 zl_s0.8 zl_s1.0 zl_s1.2} 1 1}
 
 cleanupTests
 if {$ownScratch ne ""} {

@@ -225,6 +225,15 @@ proc loadcalc::solve {inputs} {
         dict set result zl_s$scale [loadMagnitude $rls $x \
                 [expr {$scale * $rser}] [expr {$scale * $rpar}]]
     }
+
+    # PLAIN SHUNT
+    # The same RL from a shunt alone across the coil, for comparison.
+    set d [expr {$rls * $rls + $x * $x}]
+    set rparPlain [expr {$RL * $d / ($d - $RL * $rls)}]
+    dict set result rpar_plain $rparPlain
+    foreach scale {0.8 1.0 1.2} {
+        dict set result zl_plain_s$scale [loadMagnitude $rls $x 0.0 [expr {$scale * $rparPlain}]]
+    }
     return $result
 }
 

@@ -143,6 +143,7 @@ transients, the model bench and the planted start-up fault's rerun.
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
 | `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
 | `mismatch` | 30 mismatch samples at tt and at the lowest-gain point (LOWEST_POINT), into build/mismatch.md for runs/mismatch.md |
+| `rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (under a minute on 2 cores) |
 | `clean` | removes build/ |
 
 ## Tools
