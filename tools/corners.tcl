@@ -10,7 +10,7 @@ if {[llength $argv] != 3 || ![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "usage: tclsh tools/corners.tcl CONFIG OUT JOBS"
     exit 2
 }
-set benches {ac noise iip3 power stability startup mode}
+set benches {ac noise iip3 power stability startup mode follower}
 set sweep {--at temp=-40,27,85 --at vdd=1.08,1.2,1.32}
 
 source [file join [file dirname [info script]] sim.tcl]
