@@ -40,10 +40,14 @@ proc start {name} {
 
 # DECKS
 # The netlist brings the extracted core and the schematic cells, so the
-# core's own schematic is not included here.
-proc deck {name title body} {
+# core's own schematic is not included here. A bench that alters the cells
+# passes its own copy of them as CELLS.
+proc deck {name title body {cells ""}} {
+    if {$cells eq ""} {
+        set cells $::netlist
+    }
     set text "$title\n"
-    foreach path [list $::header $::netlist $::root/spice/coils.sp $::root/spice/caustab.sp \
+    foreach path [list $::header $cells $::root/spice/coils.sp $::root/spice/caustab.sp \
             $::root/bench/fixture.sp] {
         append text ".include $path\n"
     }
