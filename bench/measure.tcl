@@ -345,6 +345,132 @@ proc measure::singleTone {path frequency start stop} {
             gain_db [expr {20.0 * log10($outputAmplitude / $inputAmplitude)}]]
 }
 
+# TERMINAL VOLTAGES
+# The largest voltage between two terminals of any device in each window
+# (T0 T1) of a table of node voltages on a uniform grid. A device is {name
+# drain gate source bulk}, each terminal a column of the table or 0 for
+# ground. The pairs are those that the kit rates (vgs, vgd, vgb, vds, vdb,
+# vsb). A tie keeps the device listed first, and its first pair.
+proc measure::terminalVoltages {path devices windows} {
+    if {[llength $devices] == 0 || [llength $windows] == 0} {
+        error "no devices or no windows"
+    }
+    set pairs {vgs {2 3} vgd {2 1} vgb {2 4} vds {1 3} vdb {1 4} vsb {3 4}}
+    set wanted {time}
+    foreach device $devices {
+        if {[llength $device] != 5} {
+            error "a device is a name and four terminals, got \"$device\""
+        }
+        foreach node [lrange $device 1 end] {
+            if {$node ne "0" && $node ni $wanted} {
+                lappend wanted $node
+            }
+        }
+    }
+    set rows [columns [readTable $path] $wanted]
+    set columnPairs [lmap device $devices {
+        lmap {pair terminals} $pairs {
+            lmap terminal $terminals {lsearch -exact $wanted [lindex $device $terminal]}
+        }
+    }]
+
+    # Each pair of columns is swept once, however many devices share it.
+    set results {}
+    foreach window $windows {
+        if {[llength $window] != 2} {
+            error "a window is a start and a stop, got \"$window\""
+        }
+        lassign $window start stop
+        lassign [window $rows [number $start T0] [number $stop T1] $path] samples
+        set swept {}
+        set worst ""
+        foreach device $devices devicePairs $columnPairs {
+            foreach {pair terminals} $pairs columns $devicePairs {
+                if {![dict exists $swept $columns]} {
+                    lassign $columns first second
+                    set largest [list -1.0 0.0 0.0]
+                    foreach row $samples {
+                        set value [expr {($first < 0 ? 0.0 : [lindex $row $first])
+                                - ($second < 0 ? 0.0 : [lindex $row $second])}]
+                        if {abs($value) > [lindex $largest 0]} {
+                            set largest [list [expr {abs($value)}] $value [lindex $row 0]]
+                        }
+                    }
+                    dict set swept $columns $largest
+                }
+                lassign [dict get $swept $columns] voltage value time
+                if {$worst eq "" || $voltage > [dict get $worst voltage]} {
+                    set worst [dict create voltage $voltage value $value pair $pair \
+                            device [lindex $device 0] time $time]
+                }
+            }
+        }
+        lappend results $worst
+    }
+    return $results
+}
+
+# SAMPLE STATISTICS
+# Least, greatest, mean and sigma (n - 1) of a list of numbers.
+proc measure::statistics {values} {
+    if {[llength $values] < 2} {
+        error "sigma needs at least two values, got [llength $values]"
+    }
+    set numbers [lmap value $values {number $value value}]
+    set mean [expr {[tcl::mathop::+ {*}$numbers] / double([llength $numbers])}]
+    set sum 0.0
+    foreach value $numbers {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [dict create least [tcl::mathfunc::min {*}$numbers] \
+            greatest [tcl::mathfunc::max {*}$numbers] mean $mean \
+            sigma [expr {sqrt($sum / ([llength $numbers] - 1))}]]
+}
+
+# FIRST CROSSING
+# The first level at which a curve of points {level value}, in rising level,
+# reaches THRESHOLD going up (rising) or down (falling), interpolated
+# between the points on either side. Returns "" when it never does. A curve
+# that starts at or beyond the threshold has nothing to bracket the crossing
+# and is refused.
+proc measure::firstCrossing {points threshold direction} {
+    set threshold [number $threshold THRESHOLD]
+    if {$direction ni {rising falling}} {
+        error "direction must be rising or falling, got \"$direction\""
+    }
+    if {[llength $points] < 2} {
+        error "a curve needs at least two points, got [llength $points]"
+    }
+    set curve {}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "a point is a level and a value, got \"$point\""
+        }
+        lassign $point level value
+        set level [number $level level]
+        set value [number $value value]
+        if {[llength $curve] && $level <= [lindex $curve end 0]} {
+            error "levels must rise, got $level after [lindex $curve end 0]"
+        }
+        lappend curve [list $level $value]
+    }
+
+    set sign [expr {$direction eq "rising" ? 1.0 : -1.0}]
+    if {$sign * ([lindex $curve 0 1] - $threshold) >= 0} {
+        error "the curve starts at or beyond $threshold"
+    }
+    set previous [lindex $curve 0]
+    foreach point [lrange $curve 1 end] {
+        lassign $point level value
+        if {$sign * ($value - $threshold) >= 0} {
+            lassign $previous level0 value0
+            return [expr {$level0 + ($threshold - $value0) / ($value - $value0) * ($level - $level0)}]
+        }
+        set previous $point
+    }
+    return ""
+}
+
 # ODD LAW
 # Fits y = x (1 + c3 x^2 + c5 x^4 + c7 x^6) to single-tone gains. Each point
 # is an input amplitude A and the tone's gain over the small-signal gain,
@@ -474,6 +600,98 @@ proc measure::k {path fmin fmax name} {
         error "$path: every point in the band is unilateral, K is unbounded"
     }
     return [dict create $name [lindex $least 0] ${name}_freq [lindex $least 1]]
+}
+
+# LOOP GAIN
+# Middlebrook's double injection at one break, so the loading of either side
+# is kept. The voltage run drives VLOOP (x = y + v) and gives Tv = -v_y/v_x.
+# The current run drives 1 A into y with VLOOP at zero, and i(VLOOP), the
+# current from x into the source, gives Ti = i_y/i_x with i_x = -i(VLOOP)
+# and i_y = 1 - i_x. Then T = (Tv Ti - 1) / (Tv + Ti + 2), positive at low
+# frequency for negative feedback.
+proc measure::complexDivide {ar ai br bi} {
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0.0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+            [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc measure::loopGain {voltagePath currentPath} {
+    set voltageRows [columns [readTable $voltagePath] {frequency vx_re vx_im vy_re vy_im}]
+    set currentRows [columns [readTable $currentPath] {frequency iloop_re iloop_im}]
+    checkIncreasing $voltageRows frequency $voltagePath
+    if {[llength $voltageRows] != [llength $currentRows]} {
+        error "$currentPath: [llength $currentRows] frequencies, $voltagePath has [llength $voltageRows]"
+    }
+    set result {}
+    foreach voltageRow $voltageRows currentRow $currentRows {
+        lassign $voltageRow frequency vxr vxi vyr vyi
+        lassign $currentRow currentFrequency ilr ili
+        if {abs($currentFrequency - $frequency) > 1e-6 * $frequency} {
+            error "$currentPath: frequency $currentFrequency where $voltagePath has $frequency"
+        }
+        if {[catch {
+            lassign [complexDivide [expr {-$vyr}] [expr {-$vyi}] $vxr $vxi] tvr tvi
+            lassign [complexDivide [expr {1.0 + $ilr}] $ili [expr {-$ilr}] [expr {-$ili}]] tir tii
+            set numeratorReal [expr {$tvr * $tir - $tvi * $tii - 1.0}]
+            set numeratorImaginary [expr {$tvr * $tii + $tvi * $tir}]
+            lassign [complexDivide $numeratorReal $numeratorImaginary \
+                    [expr {$tvr + $tir + 2.0}] [expr {$tvi + $tii}]] tr ti
+        }]} {
+            error "$voltagePath: loop gain undefined at $frequency Hz"
+        }
+        lappend result [list $frequency $tr $ti]
+    }
+    return $result
+}
+
+# Phase is unwrapped from the lowest frequency, where the loop gain must be
+# above 1 and positive. Every downward crossing of 1 counts, and the least
+# margin is kept.
+proc measure::phaseMargin {rows name} {
+    set name [figureName $name]
+    lassign [lindex $rows 0] frequency real imaginary
+    set magnitude [expr {hypot($real, $imaginary)}]
+    if {$magnitude <= 1.0} {
+        error "loop gain is $magnitude at $frequency Hz, not above 1"
+    }
+    if {$real <= 0.0} {
+        error "loop gain at $frequency Hz is not positive, the feedback is not negative"
+    }
+    set result [dict create ${name}_dc_db [expr {20.0 * log10($magnitude)}]]
+    set pi [expr {acos(-1)}]
+    set angle [expr {atan2($imaginary, $real)}]
+    set previous [list $frequency $magnitude $angle $angle]
+    set least ""
+    foreach row [lrange $rows 1 end] {
+        lassign $previous lastFrequency lastMagnitude lastPhase lastAngle
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set angle [expr {atan2($imaginary, $real)}]
+        set step [expr {$angle - $lastAngle}]
+        set phase [expr {$lastPhase + $step - 2.0 * $pi * round($step / (2.0 * $pi))}]
+        if {$lastMagnitude > 1.0 && $magnitude <= 1.0} {
+            set fraction [expr {log($lastMagnitude) / (log($lastMagnitude) - log($magnitude))}]
+            set crossing [expr {exp(log($lastFrequency) + $fraction * (log($frequency) - log($lastFrequency)))}]
+            set crossingPhase [expr {$lastPhase + $fraction * ($phase - $lastPhase)}]
+            set margin [expr {180.0 + $crossingPhase * 180.0 / $pi}]
+            if {$least eq "" || $margin < [lindex $least 0]} {
+                set least [list $margin $crossing]
+            }
+        }
+        set previous [list $frequency $magnitude $phase $angle]
+    }
+    if {$least eq ""} {
+        error "loop gain never falls to 1 below [lindex $previous 0] Hz"
+    }
+    if {[lindex $previous 1] > 1.0} {
+        error "loop gain is above 1 again at [lindex $previous 0] Hz"
+    }
+    dict set result ${name}_pm_deg [lindex $least 0]
+    dict set result ${name}_crossover_hz [lindex $least 1]
+    return $result
 }
 
 # MODE-CHANGE SETTLING

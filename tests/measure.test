@@ -753,6 +753,329 @@ dict for {fault points} $lawFaults {
 }
 
 
+# TERMINAL VOLTAGE DATA
+# 5 GHz at 200 samples a period. The first two periods swing OUT by 0.5 V
+# about 1.2 V and OUT2 by 0.6 V, the next two by 0.7 and 0.4 V. GATE sits at
+# 0.6 V and SRC swings 0.1 V in antiphase about 0.3 V.
+set stressStep 1e-12
+set stressRows {}
+for {set i 0} {$i <= 800} {incr i} {
+    set time [expr {$i * $stressStep}]
+    set phase [expr {2.0 * acos(-1) * 5e9 * $time}]
+    set late [expr {$i >= 400}]
+    lappend stressRows [list $time [expr {1.2 + ($late ? 0.7 : 0.5) * cos($phase)}] \
+            [expr {1.2 + ($late ? 0.4 : 0.6) * cos($phase)}] 0.6 [expr {0.3 - 0.1 * cos($phase)}]]
+}
+writeTable stress.dat {time v(out) v(out2) v(gate) v(src)} $stressRows
+writeTable stress_swapped.dat {time v(src) v(gate) v(out2) v(out)} \
+        [lmap row $stressRows {list [lindex $row 0] {*}[lreverse [lrange $row 1 end]]}]
+makeFile " time v(out) v(gate)\n 0 1.2 0.6\n 1e-12 1.x2 0.6\n 2e-12 1.2 0.6" stress_garbled.dat
+
+# A cascode with its drain on OUT reads VDB = OUT. A device with its gate
+# grounded and its drain on OUT2 reads VGD = -OUT2.
+set cascode {mc v(out) v(gate) v(src) 0}
+set offDevice {moff v(out2) 0 v(src) 0}
+set stressEarly [list 0 [expr {400 * $stressStep}]]
+set stressLate [list [expr {400 * $stressStep}] [expr {800 * $stressStep}]]
+
+proc stress {file devices windows} {
+    measure::terminalVoltages [file join [temporaryDirectory] $file] $devices $windows
+}
+
+# TERMINAL VOLTAGES
+test measure-stress-1 {the cascode alone reads VDB, 1.7 V at the peak} -body {
+    set result [lindex [stress stress.dat [list $cascode] [list $stressEarly]] 0]
+    list [within [dict get $result voltage] 1.7 1e-9] [within [dict get $result value] 1.7 1e-9] \
+            [dict get $result pair] [dict get $result device] [within [dict get $result time] 0 1e-15]
+} -result {1 1 vdb mc 1}
+
+test measure-stress-2 {the off device is worse early, in either order, with its negative sign} -body {
+    set results {}
+    foreach devices [list [list $cascode $offDevice] [list $offDevice $cascode]] {
+        set result [lindex [stress stress.dat $devices [list $stressEarly]] 0]
+        lappend results [dict get $result device] [dict get $result pair] \
+                [within [dict get $result value] -1.8 1e-9]
+    }
+    set results
+} -result {moff vgd 1 moff vgd 1}
+
+test measure-stress-3 {the cascode is worse late, in either order} -body {
+    set results {}
+    foreach devices [list [list $cascode $offDevice] [list $offDevice $cascode]] {
+        set result [lindex [stress stress.dat $devices [list $stressLate]] 0]
+        lappend results [dict get $result device] [within [dict get $result voltage] 1.9 1e-9]
+    }
+    set results
+} -result {mc 1 mc 1}
+
+test measure-stress-4 {each window reads its own worst} -body {
+    lmap result [stress stress.dat [list $cascode $offDevice] [list $stressEarly $stressLate]] {
+        format "%s %.6f" [dict get $result device] [dict get $result voltage]
+    }
+} -result {{moff 1.800000} {mc 1.900000}}
+
+test measure-stress-5 {columns are found by name} -body {
+    set result [lindex [stress stress_swapped.dat [list $cascode $offDevice] [list $stressEarly]] 0]
+    list [dict get $result device] [within [dict get $result voltage] 1.8 1e-9]
+} -result {moff 1}
+
+test measure-stress-6 {drain to source counts the antiphase swing of both} -body {
+    set result [lindex [stress stress.dat {{mds v(out) v(gate) v(src) v(gate)}} [list $stressLate]] 0]
+    list [dict get $result pair] [within [dict get $result voltage] 1.7 1e-9]
+} -result {vds 1}
+
+test measure-stress-7 {a tie keeps the device listed first} -body {
+    set twin {mtwin v(out) v(gate) v(src) 0}
+    dict get [lindex [stress stress.dat [list $twin $cascode] [list $stressEarly]] 0] device
+} -result mtwin
+
+set stressFaults [list \
+    missingColumn [list stress.dat {{mx v(out) v(absent) 0 0}} [list $stressEarly]] \
+    garbled [list stress_garbled.dat {{mx v(out) v(gate) 0 0}} {{0 2e-12}}] \
+    missingFile [list stress_absent.dat [list $cascode] [list $stressEarly]] \
+    shortDevice [list stress.dat {{mx v(out) v(gate) 0}} [list $stressEarly]] \
+    noDevices [list stress.dat {} [list $stressEarly]] \
+    noWindows [list stress.dat [list $cascode] {}] \
+    outside [list stress.dat [list $cascode] {{0 1e-9}}] \
+    offGrid [list stress.dat [list $cascode] {{0.5e-12 100.5e-12}}] \
+    badWindow [list stress.dat [list $cascode] {{0 1e-10 2e-10}}]]
+dict for {fault arguments} $stressFaults {
+    test measure-stress-$fault "terminalVoltages refuses fault $fault" -body {
+        stress {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+# FIRST CROSSING
+set rampPoints {{-4 1.0} {-3 1.2} {-2 1.4} {-1 1.6} {0 1.8}}
+
+test measure-cross-1 {a rising ramp reaches 1.5 halfway between its points} -body {
+    within [measure::firstCrossing $rampPoints 1.5 rising] -1.5 1e-12
+} -result 1
+
+test measure-cross-2 {a point on the threshold is the crossing} -body {
+    within [measure::firstCrossing $rampPoints 1.6 rising] -1 1e-12
+} -result 1
+
+test measure-cross-3 {the same points cross each way at their own place} -body {
+    set points {{0 0} {1 -2} {2 2}}
+    list [within [measure::firstCrossing $points 1 rising] 1.75 1e-12] \
+            [within [measure::firstCrossing $points -1 falling] 0.5 1e-12]
+} -result {1 1}
+
+test measure-cross-4 {the first of two crossings is read} -body {
+    within [measure::firstCrossing {{0 1} {1 2} {2 1} {3 2}} 1.5 rising] 0.5 1e-12
+} -result 1
+
+test measure-cross-5 {a curve that never reaches the threshold reads empty} -body {
+    list [measure::firstCrossing $rampPoints 2.0 rising] \
+            [measure::firstCrossing {{-40 0} {-10 0.3} {0 -0.4}} -1 falling]
+} -result {{} {}}
+
+test measure-cross-6 {a compression curve reads its 1 dB point} -body {
+    within [measure::firstCrossing {{-40 0} {-10 -0.5} {-5 -1.5} {0 -3}} -1 falling] -7.5 1e-12
+} -result 1
+
+set crossFaults {
+    onePoint {{{-4 1.0}} 1.5 rising}
+    falling {{{-4 1.0} {-5 1.2}} 1.5 rising}
+    repeated {{{-4 1.0} {-4 1.2}} 1.5 rising}
+    garbled {{{-4 1.0} {-3 1.x2}} 1.5 rising}
+    shortPoint {{{-4 1.0} {-3}} 1.5 rising}
+    direction {{{-4 1.0} {-3 1.2}} 1.5 up}
+    threshold {{{-4 1.0} {-3 1.2}} 1.x5 rising}
+    startsBeyond {{{-4 1.6} {-3 1.8}} 1.5 rising}
+}
+dict for {fault arguments} $crossFaults {
+    test measure-cross-$fault "firstCrossing refuses fault $fault" -body {
+        measure::firstCrossing {*}$arguments
+    } -returnCodes error -match glob -result *
+}
+
+
+# SAMPLE STATISTICS
+test measure-stats-1 {1 to 4 has sigma sqrt(5/3) over n - 1} -body {
+    set result [measure::statistics {1 2 3 4}]
+    list [dict get $result least] [dict get $result greatest] \
+            [within [dict get $result mean] 2.5 1e-12] \
+            [within [dict get $result sigma] 1.2909944487 1e-9]
+} -result {1.0 4.0 1 1}
+
+test measure-stats-2 {the other order and twice the spread} -body {
+    set result [measure::statistics {8 6 4 2}]
+    list [dict get $result least] [dict get $result greatest] \
+            [within [dict get $result sigma] 2.5819888975 1e-9]
+} -result {2.0 8.0 1}
+
+test measure-stats-3 {equal values have no spread} -body {
+    dict get [measure::statistics {17.8 17.8 17.8}] sigma
+} -result 0.0
+
+set statsFaults {
+    empty {}
+    oneValue {17.8}
+    garbled {17.8 17.x9}
+}
+dict for {fault values} $statsFaults {
+    test measure-stats-$fault "statistics refuses fault $fault" -body {
+        measure::statistics $values
+    } -returnCodes error -match glob -result *
+}
+
+# LOOP GAIN
+# A forward gain A(f) = A0 / ((1 + jf/p1)(1 + jf/p2)) drives a 1 kohm output
+# into the 1 pF input of the other side, so the true loop gain is
+# A Zx / (Zx + Zo). The two injection runs are written as a simulator would
+# see them.
+proc complexProduct {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complexQuotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc twoPole {frequency gain first second} {
+    complexQuotient [list $gain 0.0] \
+            [complexProduct [list 1.0 [expr {$frequency / $first}]] [list 1.0 [expr {$frequency / $second}]]]
+}
+
+proc loadedLoop {frequencies gain first second} {
+    set voltageRows {}
+    set currentRows {}
+    set expected {}
+    foreach frequency $frequencies {
+        set forward [twoPole $frequency $gain $first $second]
+        set zx [list 0.0 [expr {-1.0 / (2.0 * acos(-1) * $frequency * 1e-12)}]]
+        set zo {1000.0 0.0}
+        lassign $forward ar ai
+        lassign [complexQuotient $zo $zx] qr qi
+        set vx [complexQuotient {1.0 0.0} [list [expr {1.0 + $ar + $qr}] [expr {$ai + $qi}]]]
+        set vy [list [expr {[lindex $vx 0] - 1.0}] [lindex $vx 1]]
+        lassign [complexQuotient {1.0 0.0} $zx] yxr yxi
+        lassign [complexQuotient [list [expr {1.0 + $ar}] $ai] $zo] yor yoi
+        set common [complexQuotient {1.0 0.0} [list [expr {$yxr + $yor}] [expr {$yxi + $yoi}]]]
+        set ix [complexProduct $common [list $yxr $yxi]]
+        lappend voltageRows [list $frequency {*}$vx {*}$vy]
+        lappend currentRows [list $frequency [expr {-[lindex $ix 0]}] [expr {-[lindex $ix 1]}]]
+        lappend expected [complexQuotient [complexProduct $forward $zx] \
+                [list [expr {[lindex $zx 0] + 1000.0}] [lindex $zx 1]]]
+    }
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} $voltageRows
+    writeTable loop_current.dat {frequency iloop_re iloop_im} $currentRows
+    return $expected
+}
+
+proc decades {low high perDecade} {
+    set frequencies {}
+    set count [expr {int(round(log10($high / $low) * $perDecade))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend frequencies [expr {$low * 10.0 ** (double($index) / $perDecade)}]
+    }
+    return $frequencies
+}
+
+# Rows from magnitude and phase in degrees.
+proc polarRows {points} {
+    set rows {}
+    foreach {frequency magnitude degrees} $points {
+        set radians [expr {$degrees * acos(-1) / 180.0}]
+        lappend rows [list $frequency [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    return $rows
+}
+
+test measure-loop-1 {the loop gain keeps the loading of both sides} -body {
+    set frequencies [decades 1e3 1e10 20]
+    set expected [loadedLoop $frequencies 1000.0 1e3 1e6]
+    set rows [measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]]
+    set worst 0.0
+    foreach row $rows truth $expected {
+        lassign $row -> real imaginary
+        lassign $truth trueReal trueImaginary
+        set size [expr {hypot($trueReal, $trueImaginary)}]
+        set error [expr {hypot($real - $trueReal, $imaginary - $trueImaginary) / ($size + 1e-3)}]
+        set worst [expr {max($worst, $error)}]
+    }
+    expr {$worst < 1e-4}
+} -result 1
+
+test measure-loop-2 {a two-pole loop's margin and crossover} -body {
+    set frequencies [decades 1e2 1e9 100]
+    set rows {}
+    foreach frequency $frequencies {
+        lappend rows [list $frequency {*}[twoPole $frequency 1000.0 1e3 1e6]]
+    }
+    set result [measure::phaseMargin $rows loop]
+
+    # Crossover of |T| = 1 by bisection on the closed form.
+    set low 1e3
+    set high 1e8
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [twoPole $middle 1000.0 1e3 1e6] real imaginary
+        if {hypot($real, $imaginary) > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set crossing [expr {sqrt($low * $high)}]
+    set margin [expr {180.0 - (atan($crossing / 1e3) + atan($crossing / 1e6)) * 180.0 / acos(-1)}]
+    list [within [dict get $result loop_pm_deg] $margin 0.05] \
+            [within [dict get $result loop_crossover_hz] $crossing [expr {0.002 * $crossing}]] \
+            [within [dict get $result loop_dc_db] [expr {60.0 - 10.0 * log10(1.0101)}] 0.001] \
+            [expr {$margin > 45 && $margin < 60}]
+} -result {1 1 1 1}
+
+test measure-loop-3 {of two crossings the smaller margin is kept, later} -body {
+    set rows [polarRows {1e3 10 0  1e4 2 -60  1e5 0.5 -90  1e6 2 -100  1e7 0.5 -150  1e8 0.1 -170}]
+    set result [measure::phaseMargin $rows loop]
+    list [within [dict get $result loop_pm_deg] 55.0 1e-9] [within [dict get $result loop_crossover_hz] 3.16227766e6 1e1]
+} -result {1 1}
+
+test measure-loop-4 {of two crossings the smaller margin is kept, earlier} -body {
+    set rows [polarRows {1e3 10 0  1e4 2 -140  1e5 0.5 -150  1e6 2 -100  1e7 0.5 -110  1e8 0.1 -170}]
+    set result [measure::phaseMargin $rows loop]
+    list [within [dict get $result loop_pm_deg] 35.0 1e-9] [within [dict get $result loop_crossover_hz] 3.16227766e4 1e-1]
+} -result {1 1}
+
+test measure-loop-5 {phase is unwrapped through -180 degrees} -body {
+    set rows [polarRows {1e3 10 0  1e4 5 -120  1e5 2 -170  1e6 0.5 -200  1e7 0.1 -250}]
+    within [dict get [measure::phaseMargin $rows loop] loop_pm_deg] -5.0 1e-9
+} -result 1
+
+set loopFaults {
+    belowOne {1e3 0.5 0  1e4 0.2 -90}
+    positiveFeedback {1e3 10 180  1e4 0.5 90}
+    neverCrosses {1e3 10 0  1e4 5 -90}
+    risesAgain {1e3 10 0  1e4 0.5 -90  1e5 2 -120}
+}
+dict for {fault points} $loopFaults {
+    test measure-loop-$fault "phaseMargin refuses fault $fault" -body {
+        measure::phaseMargin [polarRows $points] loop
+    } -returnCodes error -match glob -result *
+}
+
+test measure-loop-frequencies {injection runs at other frequencies are refused} -body {
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} {{1e3 1 0 -9 0} {1e4 1 0 -9 0}}
+    writeTable loop_current.dat {frequency iloop_re iloop_im} {{1e3 -0.1 0} {2e4 -0.1 0}}
+    measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]
+} -returnCodes error -match glob -result {*frequency*}
+
+test measure-loop-column {a missing current column is refused} -body {
+    writeTable loop_voltage.dat {frequency vx_re vx_im vy_re vy_im} {{1e3 1 0 -9 0}}
+    writeTable loop_current.dat {frequency iloop_re} {{1e3 -0.1}}
+    measure::loopGain [file join [temporaryDirectory] loop_voltage.dat] \
+            [file join [temporaryDirectory] loop_current.dat]
+} -returnCodes error -match glob -result {*iloop_im*}
+
 cleanupTests
 if {$ownScratch ne ""} {
     file delete -force $ownScratch
