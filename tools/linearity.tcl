@@ -47,7 +47,7 @@ foreach corner $corners {
     set folder [runFolder $out/tones tones $corner]
     set log [file join $folder command.log]
     set values [figures $log]
-    set point($corner) [list [figure $values supply_v $log] [figure $values temperature_c $log]]
+    set cornerPoint($corner) [list [figure $values supply_v $log] [figure $values temperature_c $log]]
     set worstPath [file join $folder worst.txt]
     set lines [lrange [split [string trim [readFile $worstPath]] \n] 1 end]
     foreach line $lines {
@@ -148,7 +148,7 @@ puts "transistors' gain is taken against the port voltage that they load.\n"
 puts "| corner | supply (V) | temperature (C) |"
 puts "|---|---|---|"
 foreach corner $corners {
-    puts [format "| %s | %.2f | %.0f |" $corner {*}$point($corner)]
+    puts [format "| %s | %.2f | %.0f |" $corner {*}$cornerPoint($corner)]
 }
 
 puts "\n## Compression curves of the model\n"
@@ -197,6 +197,40 @@ foreach corner $curveCorners {
             puts [format "| %s | %s | %d | %.3f | %.3f | %+.3f |" $corner $name $levelDbm \
                     $spice $modelDb [expr {$modelDb - $spice}]]
         }
+    }
+}
+# Where they part: the highest level up to which every point agrees within
+# the model's bound on the gain, and the largest difference above it.
+set agreement 0.3
+puts "\nThe model and the transistors part where their difference first exceeds"
+puts "$agreement dB, the specification's bound on the model's gain. The law is"
+puts "fitted at four levels a range and held beyond the largest of them, so"
+puts "near and above that level it follows the transistors less closely.\n"
+puts "| corner | range | within $agreement dB up to (dBm) | first level beyond (dBm) | largest difference beyond (dB) |"
+puts "|---|---|---|---|---|"
+foreach corner $curveCorners {
+    foreach {range name} $rangeNames {
+        set within -
+        set beyond -
+        set largest 0.0
+        foreach levelDbm $pointLevels {
+            set difference [expr {[lindex [modelAt $corner $range $levelDbm] 1]
+                    - [dict get $transistor $corner $range $levelDbm gain]}]
+            if {$beyond eq "-" && abs($difference) <= $agreement} {
+                set within $levelDbm
+            } elseif {$beyond eq "-"} {
+                set beyond $levelDbm
+            }
+            if {$beyond ne "-" && abs($difference) > abs($largest)} {
+                set largest $difference
+            }
+        }
+        if {$beyond ne "-"} {
+            set largest [format %+.3f $largest]
+        } else {
+            set largest -
+        }
+        puts [format "| %s | %s | %s | %s | %s |" $corner $name $within $beyond $largest]
     }
 }
 
