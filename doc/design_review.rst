@@ -11,6 +11,11 @@ The new bias architecture and the tank trim were then reviewed against the
 requirements before they landed, which added B1, B2 and T1. A review of the
 drawn core added V6 to V9, and the follower that V7 brought into bias_dist
 was reviewed against the requirements before it landed, which added F1.
+A second review of the drawn core added V10 and V11, which the linearity
+record and the process Monte Carlo cover, and our own runs of the
+follower's loop and of the MODE settling at every supply and temperature
+added V12 and V13. Rows marked "not changed" added a bench or a row and
+left the circuit as it was.
 
 .. list-table::
    :header-rows: 1
@@ -225,15 +230,55 @@ was reviewed against the requirements before it landed, which added F1.
      - trim_pump deck of runs/trim-pump.toml at -10 and -6 dBm (node mean
        0.939 V, lowest 0.356 V); gain and step rows
    * - V9
-     - The transistors' single-tone gain rises by up to 0.3 dB before it
-       compresses, so a cubic law fitted to the IIP3's magnitude would put
-       the wrong sign on the model's large-signal law.
+     - The transistors' single-tone gain rises before it compresses (by
+       0.36 dB at tt and by up to 1.44 dB at ff_cold_slowpass in the high
+       range, runs/linearity.md), so a cubic law fitted to the IIP3's
+       magnitude would put the wrong sign on the model's large-signal law.
      - minor
      - The model's law is fitted, with its sign, to single-tone runs that
        the model bench makes at each corner. The two-tone IIP3 is carried as
        a figure of its own.
      - model bench (law_gain figures and law_fit_error per range);
        runs/model.md; the note on the model's large-signal law
+   * - V10
+     - The output swings well above the supply at large inputs: at -6 dBm,
+       high range, tt, it peaks at 1.74 V on a 1.2 V supply. The voltage
+       across the off main cascodes and across the mixer gates had not been
+       checked against the kit's ratings for sg13_lv devices (1.6 V between
+       any two terminals on the model cards, which the PSP model does not
+       check with the kit's SWSOA of 0).
+     - serious
+     - Not changed; the datasheet states a maximum input. The tones bench
+       takes every MOS device of the LNA and the mixer gates from ngspice's
+       expanded netlist and finds, level by level, the largest voltage
+       between two terminals of any of them. At the worst corner,
+       ff_cold_slowpass at -40 C and 1.32 V, it reaches 1.6 V at -11.4 dBm
+       in the high range (drain to bulk of an output cascode) and at
+       -3.9 dBm in the low range (gate to drain of an off main cascode).
+       These are the datasheet's maximum inputs.
+     - runs/linearity.md, section Largest input inside the device ratings
+       (make linearity, bench/tones.tcl at the five corners' own points);
+       the datasheet's operating conditions
+   * - V11
+     - The corners understate the process spread. The ac deck run outside
+       signoff with the kit's global statistical libraries gave a
+       high-range gain of 17.51 to 18.33 dB over 100 samples at tt, 27 C
+       and 1.2 V, where the ss and ff corners span 17.77 to 18.08 dB at the
+       same point. The largest terms are the NMOS ctl, toxo and dphibo,
+       which the ss and ff cards move together in directions whose effects
+       on the gain cancel.
+     - serious
+     - Not changed in this issue; the design change that would make the
+       gain follow these parameters less is open. make process-mc runs the
+       ac bench on the extracted core over seeds 1 to 100 of the
+       statistical libraries at tt, 27 C and 1.2 V and at the four ends of
+       supply and temperature. Over the 500 samples the high-range gain
+       reads 17.294 to 18.351 dB (sigma 0.184 dB), least at -40 C and
+       1.08 V, so no sample misses 17 dB; the low-range gain reads 8.751 to
+       9.834 dB and the step 8.429 to 8.622 dB. The datasheet states this
+       spread beside the corner spread.
+     - runs/process-mc.md (make process-mc); the datasheet's section Gain
+       spread
    * - F1
      - In the first form of the follower the followers' drain followed VDD
        while vcas did not. At ff, bcs, 85 C and 1.32 V, a point of the gain
@@ -247,3 +292,25 @@ was reviewed against the requirements before it landed, which added F1.
        supply ends); mode bench at ff_hot_lowv with 1.32 V (0.230 us);
        gain rows at every supply
 
+   * - V12
+     - The follower that drives vcas is a loop through the pass device, the
+       followers and R4 back to the pass device's gate. Its phase margin
+       had been taken once in a scratch copy, and no bench reran it, so a
+       later change to bias_dist could take it away unseen.
+     - minor
+     - Not changed. The follower bench breaks the loop at the pass
+       device's gate and measures the loop gain by double injection at
+       each corner.
+     - project row follower_pm (at least 60 degrees; 86.9 to 94.1 degrees
+       at the five corners' own points in the note on the follower's loop
+       gain); the run at every supply and temperature in runs/corners.md
+   * - V13
+     - mode_settle ran only at the five corners' own points, where the
+       slowest settling was 0.354 us. At ss_cold, 85 C and 1.08 V, a point
+       that no corner holds, the vcas dip is deepest (171 mV) and the bias
+       takes 0.434 us, 0.066 us inside the 0.5 us of the row.
+     - minor
+     - Not changed. The row runs at every supply and temperature of every
+       corner, like the gain rows, so CI holds the worst crossing.
+     - project row mode_settle at 45 points; the note on MODE settling at
+       the crossings of supply and temperature; runs/corners.md
