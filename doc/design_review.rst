@@ -27,10 +27,10 @@ left the circuit as it was.
      - fix
      - covered by
    * - R1
-     - The gain was written Gm |Z_L| with a per-half Gm and the differential
+     - The gain was written Gm ``|Z_L|`` with a per-half Gm and the differential
        load, which reads 6 dB high.
      - serious
-     - Av = Gm |Z_L| / 2. The model works with Gd = Gm / 2, so Av = Gd |Z_L|.
+     - Av = Gm ``|Z_L|`` / 2. The model works with Gd = Gm / 2, so Av = Gd ``|Z_L|``.
      - model known-answer test in make test (0.1 S into 90 ohm gives
        19.08 dB, with the ranges given different values); model row
    * - R2
