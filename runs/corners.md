@@ -5,7 +5,7 @@ signoff's own spec/table.md of the run named above it, failures included.
 
 ## Every row at its corners, supplies and temperatures
 
-`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode -j 6 --out build/corners/rows`
+`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode follower -j 8 --out build/corners/rows`
 
 Every row met: yes.
 
@@ -30,7 +30,8 @@ Every row met: yes.
 | gain difference between the two halves at 2.44 GHz, high range, mismatch samples | at most 0.5 | 0.03758 | dB | tt sample 4 | 0.00142 | 0.03758 | met on the schematic |
 | least common-mode Rollett K from 0.1 to 10 GHz, worse of the two ranges | at least 1 | 14.256 |  | ff_cold_slowpass | 14.256 | 19.612 | met on the schematic |
 | peak-to-peak ripple of bias_gm's mirror current over the last 2 us of the start-up run, share of its mean | at most 2 | 0 | % | tt | 0 | 0 | met on the schematic |
-| time from a MODE edge until the supply current, vcas and the line switched on stay within 1% of final, worse direction | at most 0.5 | 0.35385 | us | ss_cold | 0.11787 | 0.35385 | met on the schematic |
+| time from a MODE edge until the supply current, vcas and the line switched on stay within 1% of final, worse direction | at most 0.5 | 0.4343 | us | ss_cold temp=85 vdd=1.08 | 0.11787 | 0.4343 | met on the schematic |
+| phase margin of the follower loop that drives the cascode line, worse range | at least 60 | 86.891 | deg | ff_hot_lowv | 86.891 | 94.121 | met on the schematic |
 | sigma of the high-range gain over 30 mismatch samples, so three sigma at most 0.45 dB | at most 0.15 | 0.13401 | dB | tt, sigma of 30 samples | 0.13401 | 0.13401 | met on the schematic |
 | high-range gain in every one of 30 mismatch samples at the lowest-gain point | at least 17 | 17.045 | dB | ff_cold_slowpass temp=-40 vdd=1.08 sample 13 | 17.045 | 17.757 | met on the schematic |
 
@@ -42,7 +43,7 @@ The two-tone and start-up benches run at the five corners' own supply and
 temperature only, because one run takes five to ten minutes and all 225
 points of both would take about 50 CPU hours.
 
-`signoff sim signoff/caustab.toml stability --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 -j 6 --out build/corners/sweep`
+`signoff sim signoff/caustab.toml stability --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 -j 8 --out build/corners/sweep`
 
 Every row met: yes.
 
@@ -57,9 +58,9 @@ Every row met: yes.
 The top level is tuned for the core as drawn, so the schematic core runs
 detuned here; the difference is the layout's cost at this tuning.
 
-`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode --corner tt --schematic -j 6 --samples 0 --out build/corners/tt_schematic`
+`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode follower --corner tt --schematic -j 8 --samples 0 --out build/corners/tt_schematic`
 
-`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode --corner tt -j 6 --samples 0 --out build/corners/tt`
+`signoff sim signoff/caustab.toml ac noise iip3 power stability startup mode follower --corner tt -j 8 --samples 0 --out build/corners/tt`
 
 | row | schematic core | drawn core | difference | unit |
 |---|---|---|---|---|
@@ -82,3 +83,4 @@ detuned here; the difference is the layout's cost at this tuning.
 | k_cm | 16.7 | 15.18 | -1.52 |  |
 | bias_ripple | 0 | 0 | +0 | % |
 | mode_settle | 0.2023 | 0.2453 | +0.0429 | us |
+| follower_pm | 94.06 | 94.12 | +0.0561 | deg |
