@@ -182,7 +182,8 @@ signoff: netlist layout
 	done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@test -f signoff/pending || { echo "signoff/pending is missing" >&2; exit 1; }
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row pending)"; fi
 
 test: netlist
 	$(MAKE) --no-print-directory tcltest

@@ -80,6 +80,20 @@ test tables-record-6 {a row says where it stands} -body {
     dict get [lindex [known Gain corner] 1] @where
 } -match glob -result {*known.md:10}
 
+makeFile [join {
+    "# caustab MODE change with a tone"
+    ""
+    "| corner | edge | tone within 0.1 dB (us) |"
+    "|---|---|---|"
+    "| tt | high to low | 0.200 |"
+} \n] titled.md
+
+test tables-record-7 {a record without sections is read under its title} -body {
+    set rows [recordTable [file join [temporaryDirectory] titled.md] {caustab MODE change with a tone} \
+            {corner {tone within 0.1 dB (us)}}]
+    list [llength $rows] [recordNumber [lindex $rows 0] {tone within 0.1 dB (us)}]
+} -result {1 0.2}
+
 test tables-missing-record {a missing record is an error} -body {
     recordTable [file join [temporaryDirectory] absent.md] Gain corner
 } -returnCodes error -match glob -result {*absent.md is missing}

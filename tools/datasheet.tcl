@@ -291,7 +291,7 @@ proc plot {facts name command lines} {
     set channel [open $script w]
     puts $channel [readFile [file join $toolsDirectory datasheet.gp]]
     puts $channel "set output '$png'"
-    puts $channel "set label 1000 '[string map {' ''} $command]' at screen 0.01, screen 0.02 font ',8' tc rgb '#606060'"
+    puts $channel "set label 1000 [quoted $command] at screen 0.01, screen 0.02 font ',8' tc rgb '#606060'"
     puts $channel [join $lines \n]
     close $channel
     if {[catch {exec gnuplot $script 2>@1} message]} {
@@ -306,11 +306,16 @@ proc plot {facts name command lines} {
     }
 }
 
+# A gnuplot single-quoted string, in which a quote is written twice.
+proc quoted {text} {
+    return '[string map {' ''} $text]'
+}
+
 # Side-by-side or stacked panels, each a title and a plot command.
 proc panels {layout title settings panels} {
-    set lines [list "set multiplot layout $layout title '$title'" {*}$settings]
+    set lines [list "set multiplot layout $layout title [quoted $title]" {*}$settings]
     foreach {panelTitle command} $panels {
-        lappend lines "set title '$panelTitle'" $command
+        lappend lines "set title [quoted $panelTitle]" $command
     }
     lappend lines "unset multiplot"
     return $lines
@@ -354,8 +359,8 @@ proc plotNoise {facts} {
     }
     lappend lines {*}[panels 1,2 "Noise figure and input match over the band" \
             {"set key inside top left font ',8'" "set lmargin 9" "set bmargin 5" "set xlabel 'frequency (GHz)'"} \
-            [list "noise figure" "set ylabel 'noise figure (dB)'; plot [join $noise {, }]" \
-                  "input match" "set ylabel 'S11 (dB)'; plot [join $match {, }]"]]
+            [list "noise figure" "set ylabel 'noise figure (dB)'; set yrange \[1.5:6.5\]; plot [join $noise {, }]" \
+                  "input match" "set ylabel 'S11 (dB)'; set autoscale y; plot [join $match {, }]"]]
     plot $facts noise-match [dict get $facts curvesCommand] $lines
 }
 
@@ -385,12 +390,12 @@ proc plotCorners {facts} {
             set type [expr {$temp < 0 ? 2 : $temp > 50 ? 3 : 1}]
             lappend series "\$$block using 1:2 with points lt $type title '$temp C'"
         }
-        lappend commands $label "plot [join $series {, }]"
+        lappend commands $label "[expr {$row eq "gain" ? "" : "set bmargin 4; "}]plot [join $series {, }]"
     }
     set tics [join [lmap corner $names {format "'%s' %d" $corner [lsearch -exact $names $corner]}] ", "]
     lappend lines {*}[panels 2,1 "Gain at 2.44 GHz at every corner point, 1.08 V to 1.32 V from left to right in each group" \
             [list "set xtics ($tics)" "set xrange \[-0.6:[expr {[llength $names] - 0.4}]\]" \
-                  "set ylabel 'gain (dB)'" "set lmargin 9" "set key inside bottom right font ',8'"] \
+                  "set ylabel 'gain (dB)'" "set lmargin 9" "set key outside right top font ',8'" "set rmargin at screen 0.8"] \
             $commands]
     plot $facts gain-corners [dict get $facts valuesCommand] $lines
 }
@@ -499,7 +504,7 @@ proc plotMode {facts} {
             {"set lmargin 9" "set key inside right center"} \
             [list "MODE" "set ylabel 'MODE (V)'; plot [join [dict get $series mode] {, }]" \
                   "supply current" "set ylabel 'current (mA)'; plot [join [dict get $series idd] {, }]" \
-                  "cascode line" "set xlabel 'time (us)'; set ylabel 'vcas (V)'; set bmargin 5;\
+                  "cascode line" "set xlabel 'time (us)'; set ylabel 'vcas (V)'; set ytics 0.1; set bmargin 5;\
                           plot [join [dict get $series vcas] {, }]"]]
     plot $facts mode-change [dict get $facts curvesCommand] $lines
 }
@@ -655,9 +660,22 @@ proc pageConditions {facts} {
         if {$worst eq ""} {
             error "[dict get $facts records]/linearity.md: no $range-range row under the device ratings"
         }
-        lappend rows [list "largest input, $range range" [format "%s dBm available, at %s, where the %s sees %s against %s V" \
-                [number [recordNumber $worst {largest input (dBm)}]] [dict get $worst corner] \
-                [dict get $worst {limiting device}] [dict get $worst voltage] [dict get $worst {rating (V)}]]]
+        set corner [dict get $worst corner]
+        set index [lsearch -exact -index 0 $cornerList $corner]
+        if {$index < 0} {
+            error "[dict get $worst @where]: $corner is not a corner of [dict get $facts config]"
+        }
+        set terminals {VGS gate-to-source VGD gate-to-drain VGB gate-to-bulk VDS drain-to-source
+                       VDB drain-to-bulk VSB source-to-bulk}
+        set voltage [dict get $worst voltage]
+        if {![dict exists $terminals $voltage]} {
+            error "[dict get $worst @where]: unknown terminal voltage \"$voltage\""
+        }
+        lappend rows [list "largest input, $range range" [format \
+                "%s dBm available; beyond it, at %s (%s C, %s V), the %s voltage of %s exceeds its %s V rating" \
+                [number [recordNumber $worst {largest input (dBm)}]] $corner [lindex $cornerList $index 2] \
+                [lindex $cornerList $index 1] [dict get $terminals $voltage] [dict get $worst {limiting device}] \
+                [dict get $worst {rating (V)}]]]
     }
     set lines [list "## Operating conditions" ""]
     lappend lines "MODE is a CMOS input of the VDD domain, driven to either rail. The benches\
@@ -698,7 +716,9 @@ proc pageResults {facts} {
         set figures [summary $entries]
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : [lindex $entries 0 2]}]
         set bench [benchOf $config [lindex [split [dict get $spec figure] .] 0]]
-        set kind [expr {[dict exists $bench command] ? "model against the $extracted" : $extracted}]
+        # The model bench compares the real-number model with the circuit;
+        # every other bench, the follower's loop included, runs transistors.
+        set kind [expr {[dict get $bench name] eq "model" ? "model against the $extracted" : $extracted}]
         set room [margin $spec $figures]
         lappend rows [list [dict get $spec about] [number [dict get $figures least]] \
                 [number [dict get $figures typical]] [number [dict get $figures greatest]] $unit \
@@ -706,7 +726,8 @@ proc pageResults {facts} {
         if {$room ne ""} {
             lassign $room distance side bound
             lappend margins [list [expr {$distance / max(abs($bound), 1e-12)}] $name \
-                    [dict get $figures $side] [dict get $figures ${side}At] $unit [limitText $spec $unit] $distance]
+                    [dict get $figures $side] [dict get $figures ${side}At] $unit [limitText $spec $unit] $distance \
+                    [dict get $spec about]]
         }
     }
     lappend lines [table {figure least typical greatest unit limit margin source run} $rows] ""
@@ -725,16 +746,16 @@ proc pageResults {facts} {
     if {[llength $missed]} {
         lappend lines "These rows are missed in run A:" ""
         foreach item $missed {
-            lassign $item share name worst where unit limit distance
-            lappend lines "- $name: [number $worst] $unit at $where, against $limit"
+            lassign $item share name worst where unit limit distance about
+            lappend lines "- $about ($name): [number $worst] $unit at $where, against $limit"
         }
         lappend lines ""
     }
     if {[llength $thin]} {
         lappend lines "These rows are met with less than 15% of their limit to spare:" ""
         foreach item $thin {
-            lassign $item share name worst where unit limit distance
-            lappend lines "- $name: [number $worst] $unit at $where, against $limit, [number $distance] $unit to spare"
+            lassign $item share name worst where unit limit distance about
+            lappend lines "- $about ($name): [number $worst] $unit at $where, against $limit, [number $distance] $unit to spare"
         }
     } else {
         lappend lines "Every binding row is met with at least 15% of its limit to spare."
@@ -818,6 +839,22 @@ proc pageLinearity {facts} {
             model. The gain expands before it compresses, and the largest expansion at each corner\
             is given below. A P1dB of `none to 0 dBm` means that the model does not compress by\
             1 dB up to 0 dBm." ""
+    set gaps {}
+    foreach row [dict get $facts expansion] {
+        if {[dict get $row {transistor IIP3 (dBm)}] ne "-"} {
+            lappend gaps [expr {[recordNumber $row {model IIP3 (dBm)}] - [recordNumber $row {transistor IIP3 (dBm)}]}]
+        }
+    }
+    if {[llength $gaps] == 0} {
+        error "[dict get $facts records]/linearity.md: no transistor IIP3"
+    }
+    lassign [span $gaps] least greatest
+    lappend lines "The model's IIP3 is that of its law, which is fitted to single tones and follows\
+            their compression, not the two-tone intermodulation of the transistors: in the high range\
+            it reads [number $least] to [number $greatest] dB above the transistors' IIP3. For\
+            intermodulation a system simulation takes the model's output iip3_hi_dbm instead, the\
+            IIP3 that the model bench measures on the transistors at the same corner with tones at\
+            2.44 and 2.48 GHz." ""
     lappend lines [table {corner range "P1dB, model (dBm)" "IIP3, model (dBm)" "IIP3, transistors (dBm)"
             "largest expansion, model (dB)" "largest expansion, transistors (dB)"} \
             [lmap row [dict get $facts expansion] {

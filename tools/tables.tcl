@@ -4,14 +4,18 @@ source [file join [file dirname [info script]] sim.tcl]
 
 # MARKDOWN TABLES
 # The first table under "## HEADING" whose header holds every column named,
-# as a list of dicts from column to cell. Each dict also holds "@where", the
-# file and line of its row, for messages.
+# as a list of dicts from column to cell. A record without sections, such as
+# runs/mode-change.md, is read under its title "# HEADING". Each dict also
+# holds "@where", the file and line of its row, for messages.
 proc recordTable {path heading columns} {
     if {![file isfile $path]} {
         error "record $path is missing"
     }
     set lines [split [readFile $path] \n]
     set start [lsearch -exact $lines "## $heading"]
+    if {$start < 0} {
+        set start [lsearch -exact $lines "# $heading"]
+    }
     if {$start < 0} {
         error "$path has no section \"## $heading\""
     }

@@ -14,7 +14,7 @@ output puts back the capacitance of the steered cascodes, so both ranges
 tune alike. bias_dist drives the cascode line through a replica-biased
 follower, so that a MODE edge, which connects one mode line and grounds
 the other, takes no charge from the cascodes' bias, and the bias settles
-within 0.36 us at every corner.
+within 0.44 us at every corner, supply and temperature.
 
 The core (the pair, the sixteen cascode units and the unit-resistor array)
 is drawn in Magic Tcl and simulated after extraction. The bias cells, the
@@ -37,50 +37,114 @@ trim, the MIM capacitors and the coils stay schematic.
 
 ## Results
 
-Every figure comes from signoff sim on the drawn core, extracted with its
-capacitance only, with the bias cells, the trim and the top level as
-schematics. Typical is tt, 27 C and 1.2 V. The worst case is over the five
-corners at every combination of -40, 27 and 85 C with 1.08, 1.2 and 1.32 V
-where the row has them. Both columns come from `make corners`
-(runs/corners.md, mismatch rows included), except the model's agreement,
-which comes from `make model` (runs/model.md). runs/mismatch.md and
-runs/spread.md were recorded before the follower went into bias_dist.
+Every figure comes from the drawn core, extracted with its capacitance
+only, with the bias cells, the trim and the top level as schematics, except
+where the source column says model. The rows of run A are the datasheet's
+table (doc/datasheet.md, section Results), copied here as they stand; run A
+is `signoff run signoff/caustab.toml` of 2026-12-25, whose verdict was
+SIGNOFF PASS, and `make datasheet` read it. Least and greatest are over
+every corner, supply, temperature and sample at which a row runs: the five
+corners, and every combination of -40, 27 and 85 C with 1.08, 1.2 and
+1.32 V where the row has them. Typical is tt, 27 C and 1.2 V. The margin
+is the distance from the worst value to a binding limit. The last rows
+come from the recorded runs that they name. `make corners` gave the same
+figures as run A for every row that it runs, which is all but the model's
+(runs/corners.md).
 
-| figure | typical | worst case | limit |
-|---|---|---|---|
-| gain, high range | 17.82 dB | 17.35 dB | at least 17 dB |
-| gain, low range | 9.31 dB | 8.90 dB | |
-| step between ranges | 8.51 dB | 8.40 to 8.66 dB | 9 plus or minus 1.5 dB |
-| gain spread, high and low range | | 0.65 and 0.58 dB | at most 1.5 dB, stretch 0.9 dB |
-| noise figure, high range | 2.50 dB | 2.86 dB | at most 4.5 dB, stretch 3 dB at typical |
-| worst S11, 2.40 to 2.48 GHz, high and low range | -21.2 and -17.9 dB | -16.3 and -14.2 dB | at most -7 dB |
-| two-tone IIP3, high range | -3.3 dBm | -3.9 dBm | at least -14 dBm |
-| power at 1.2 V, bias included | 9.53 mW | | at most 10 mW |
-| least Rollett K, 0.1 to 10 GHz, high and low range | 18.2 and 84.6 | 14.1 and 76.8 | at least 1 |
-| least common-mode K, worse range | 15.2 | 11.5 | at least 1 (our own row) |
-| supply settling after the 10 us ramp | 0 us, 7.94 mA | 1.16 us (ss_cold) | within 20 us |
-| bias settling after a MODE edge, worse direction | 0.245 us | 0.354 us (ss_cold) | at most 0.5 us (our own row) |
-| model gain against the transistors, worse range | 0.041 dB | 0.188 dB (ss_hot_fastpass) | at most 0.3 dB |
-| gain imbalance between halves, 10 mismatch samples at tt | | 0.038 dB | at most 0.5 dB |
-| high-range gain, sigma over 30 mismatch samples at tt | 0.134 dB | | at most 0.15 dB (our own row) |
-| high-range gain, least of 30 samples at ff_cold_slowpass, -40 C, 1.08 V | | 17.05 dB | at least 17 dB (our own row) |
+| figure | least | typical | greatest | unit | limit | margin | source | run |
+|---|---|---|---|---|---|---|---|---|
+| high-range gain at 2.44 GHz from the 50 ohm differential source, typical corner | 17.82 | 17.82 | 17.82 | dB | at least 17 dB | 0.8173 | extracted core | A |
+| high-range gain at 2.44 GHz, every corner, supply and temperature | 17.35 | 17.82 | 18 | dB | at least 17 dB | 0.352 | extracted core | A |
+| highest high-range gain, recorded for the spread | 17.35 | 17.82 | 18 | dB | none, recorded |  | extracted core | A |
+| lowest low-range gain, recorded for the spread | 8.898 | 9.306 | 9.473 | dB | none, recorded |  | extracted core | A |
+| highest low-range gain, recorded for the spread | 8.898 | 9.306 | 9.473 | dB | none, recorded |  | extracted core | A |
+| high-range gain minus low-range gain at 2.44 GHz | 8.397 | 8.511 | 8.659 | dB | at least 7.5 dB, at most 10.5 dB | 0.8972 | extracted core | A |
+| noise figure at 2.44 GHz, high range, from .noise | 2.029 | 2.496 | 2.863 | dB | at most 4.5 dB | 1.637 | extracted core | A |
+| noise figure at 2.44 GHz, high range, typical corner | 2.496 | 2.496 | 2.496 | dB | at most 3 dB (stretch) |  | extracted core | A |
+| worst S11 from 2.40 to 2.48 GHz, high range, 50 ohm differential | -22.3 | -21.24 | -16.31 | dB | at most -7 dB | 9.308 | extracted core | A |
+| worst S11 from 2.40 to 2.48 GHz, low range, 50 ohm differential | -22 | -17.89 | -14.24 | dB | at most -7 dB | 7.235 | extracted core | A |
+| two-tone IIP3, tones at 2.440 and 2.450 GHz, high range | -3.9 | -3.301 | -1.924 | dBm | at least -14 dBm | 10.1 | extracted core | A |
+| supply power with bias, from a transient, at 1.2 V | 9.531 | 9.531 | 9.531 | mW | at most 10 mW | 0.4686 | extracted core | A |
+| least Rollett K from 0.1 to 10 GHz, high range | 16.01 | 18.19 | 20.08 |  | at least 1 | 15.01 | extracted core | A |
+| least Rollett K from 0.1 to 10 GHz, low range | 84.11 | 84.59 | 88.65 |  | at least 1 | 83.11 | extracted core | A |
+| time from the end of a 10 us supply ramp until the supply current is within 2% of its final value | 0 | 0 | 1.159 | us | at most 20 us | 18.84 | extracted core | A |
+| supply current at the end of the ramp bench; a bias stuck at zero current draws microamps | 6.869 | 7.943 | 8.763 | mA | at least 1 mA | 5.869 | extracted core | A |
+| gain difference between the two halves at 2.44 GHz, high range, mismatch samples | 0.00142 |  | 0.03758 | dB | at most 0.5 dB | 0.4624 | extracted core | A |
+| largest difference, over both ranges, between the model's gain and the transistors' at 2.44 GHz | 0.02771 | 0.04092 | 0.1882 | dB | at most 0.3 dB | 0.1118 | model against the extracted core | A |
+| least common-mode Rollett K from 0.1 to 10 GHz, worse of the two ranges | 14.26 | 15.18 | 19.61 |  | at least 1 | 13.26 | extracted core | A |
+| peak-to-peak ripple of bias_gm's mirror current over the last 2 us of the start-up run, share of its mean | 0 | 0 | 0 | % | at most 2 % | 2 | extracted core | A |
+| time from a MODE edge until the supply current, vcas and the line switched on stay within 1% of final, worse direction | 0.1179 | 0.2453 | 0.4343 | us | at most 0.5 us | 0.0657 | extracted core | A |
+| phase margin of the follower loop that drives the cascode line, worse range | 86.89 | 94.12 | 94.12 | deg | at least 60 deg | 26.89 | extracted core | A |
+| sigma of the high-range gain over 30 mismatch samples, so three sigma at most 0.45 dB | 0.134 | 0.134 | 0.134 | dB | at most 0.15 dB | 0.01599 | extracted core | A |
+| high-range gain in every one of 30 mismatch samples at the lowest-gain point | 17.04 |  | 17.76 | dB | at least 17 dB | 0.04474 | extracted core | A |
+| least Rollett K from 0.1 to 10 GHz, high range, at every supply and temperature of every corner | 14.09 | 18.19 | 24.62 |  | at least 1 | 13.09 | extracted core | runs/corners.md, `make corners` |
+| least Rollett K from 0.1 to 10 GHz, low range, at every supply and temperature of every corner | 76.79 | 84.59 | 93.91 |  | at least 1 | 75.79 | extracted core | runs/corners.md, `make corners` |
+| least common-mode Rollett K, worse range, at every supply and temperature of every corner | 11.52 | 15.18 | 21.68 |  | at least 1 | 10.52 | extracted core | runs/corners.md, `make corners` |
+| time from a MODE edge until a -30 dBm tone's output is within 0.1 dB of its final amplitude, worse direction, at tt and ss_cold | 0.2 | 0.2 | 0.295 | us | none, recorded |  | extracted core | runs/mode-change.md, `make mode-change` |
+| largest input inside the kit's 1.6 V device ratings, high range, at the five corners' own points | -11.4 | -8.5 | -5.3 | dBm | none, stated as the maximum input |  | extracted core | runs/linearity.md, `make linearity` |
+| largest input inside the kit's 1.6 V device ratings, low range, at the five corners' own points | -3.9 | 3.2 | more than 4 | dBm | none, stated as the maximum input |  | extracted core | runs/linearity.md, `make linearity` |
+| input 1 dB compression point of the model, high range, at tt, ss_cold and ff_hot_lowv | -5.1 | -3.87 | -3.87 | dBm | none, recorded |  | model | runs/linearity.md, `make linearity` |
+| high-range gain over 500 samples of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature | 17.29 |  | 18.35 | dB | none, recorded (the gain rows hold at least 17 dB at the corners) |  | extracted core | runs/process-mc.md, `make process-mc` |
+| sigma of the high-range gain over the same 500 samples | 0.184 |  | 0.184 | dB | none, recorded |  | extracted core | runs/process-mc.md, `make process-mc` |
+| high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.484 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
+| high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.366 | 2.366 | 2.366 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 
-The worst K figures include a sweep of the stability bench over every
-supply and temperature (runs/corners.md). On the core's own configuration,
-`signoff run signoff/core.toml` finds no DRC error and an LVS match, and its
-gain row reads 17.82, 17.83 and 17.56 dB at tt, ss_cold and ff_hot_lowv.
+Two margins are thin, and they are stated as they are. The high-range gain
+is 17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against
+the specification's 17 dB, 0.35 dB to spare, and the least of 30 mismatch
+samples at that point is 17.04 dB, 0.04 dB to spare. The supply power is
+9.53 mW at 1.2 V against 10 mW. The bias settling after a MODE edge, our
+own row, is 0.434 us against 0.5 us at ss_cold, 85 C and 1.08 V.
+
+The process spread is wider than the corners show. Over 500 samples of the
+kit's statistical libraries the high-range gain reads 17.29 to 18.35 dB
+(sigma 0.184 dB), against 17.35 to 18.00 dB over every corner point; no
+sample is below 17 dB, and its least is at -40 C and 1.08 V (runs/process-mc.md,
+and V11 in the design review). The ss and ff cards move the NMOS
+parameters that set this gain together in directions whose effects cancel.
+The design change that would make the gain follow them less is open.
+
+The largest input is -11.4 dBm available in the high range and -3.9 dBm
+in the low range, both at ff_cold_slowpass (-40 C, 1.32 V). Beyond them an
+output cascode's drain to bulk (high range) or gate to drain (low range)
+exceeds the kit's 1.6 V rating for sg13_lv devices (runs/linearity.md,
+section Largest input inside the device ratings, and V10 in the design
+review). At that corner the model compresses by 1 dB only at -2.39 dBm in
+the high range and not at all up to 0 dBm in the low range, so the rating,
+not compression, sets the largest input.
+
+The gain stabilization shows on the whole LNA. With every rppd of the LNA
+at 0.8 to 1.2 of its typical sheet, the high-range gain moves by 0.153 dB
+at tt with the compensated load and by 2.366 dB with a plain shunt load of
+the same gain, a bench variant (runs/rsh-sweep.md). The widest compensated
+spread is 0.502 dB, at ff_hot_lowv in the low range. At 1.08 V and 85 C
+the bias cells' own rppd resistors move the cascode line and the current
+with the sheet, and the note on the sheet-resistance sweep finds half of
+the high-range movement there in the bias cells. That sensitivity of the
+bias is open; the corners' own res cards span 234 to 286 ohm/sq and do not
+reach the ends of the sweep.
+
+The model's gain agrees with the transistors within 0.188 dB at every
+corner (runs/model.md). Its compression follows the transistors within
+0.3 dB up to -6 dBm in the high range at tt and ff_hot_lowv and up to
+-10 dBm at ss_cold, and in the low range up to -3 dBm at tt and
+ff_hot_lowv and -6 dBm at ss_cold, and parts from them above that
+(runs/linearity.md). Its
+law's IIP3 is not the two-tone IIP3 of the transistors, which the model
+carries as its output iip3_hi_dbm.
+
+On the core's own configuration, `signoff run signoff/core.toml` finds no
+DRC error and an LVS match, and its gain row reads 17.82, 17.81 and
+17.56 dB at tt, ss_cold and ff_hot_lowv (2026-12-25, SIGNOFF PASS). That configuration lists only the
+drawn core and the leaf cells under it, and its ac deck includes the
+netlists of the cells that stay schematic, so signoff judges its gain row
+on the extracted core.
 
 With the core as a schematic and the same top level, the typical gain reads
-16.79 dB (runs/corners.md). The top level is tuned for the drawn core, whose
+16.77 dB (runs/corners.md). The top level is tuned for the drawn core, whose
 gate and cascode nodes carry more capacitance, so that schematic figure is
 detuned and not a design point. The note on the core layout's gain takes
 the layout's cost apart net by net.
-
-The core's own configuration lists only the drawn core and the leaf cells
-under it, and its ac deck includes the netlists of the cells that stay
-schematic, so signoff judges its gain row on the extracted core. The
-sheet-resistance sweep and the datasheet are not built yet. They are
-listed in signoff/pending.
 
 The follower lowered the least common-mode K by 0.035 at its worst point
 (11.517 against 11.552 before, ff_cold_slowpass at 85 C and 1.08 V) and
@@ -122,6 +186,21 @@ signoff/pending. On 8 cores the whole of it took 19 minutes 37 seconds
 (`bash .ci/run` on a clean clone, 2026-12-24), most of it the two-tone
 transients, the model bench and the planted start-up fault's rerun.
 
+## Commands of the specification
+
+The specification names seven commands. Each works on a clean clone with
+the tools below installed; the times are on this machine with 8 cores.
+
+| command | what it does |
+|---|---|
+| `make loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load for a 3.0 nH coil of Q 11 tuned to 2.44 GHz with a 90 ohm differential load, from the kit's rppd unit: the unit, the shunt and series resistors, the tank capacitance, the load at 0.8, 1.0 and 1.2 of the unit, and the plain shunt of the same load beside it (under a second) |
+| `make typ MODE=hi` | netlists the schematics, draws the core, then runs every bench at tt, 27 C and 1.2 V on the extracted core and prints the high range's rows with signoff's verdict on each |
+| `make typ MODE=lo` | the same, with the low range's rows |
+| `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with the core's schematic beside it, into runs/corners.md |
+| `make layout pex` | draws the core from layout/core.tcl in Magic into build/gds/core.gds and extracts it with its capacitance into build/extracted/core.spice |
+| `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md |
+| `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md, then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` and the datasheet's curve runs |
+
 ## Make targets
 
 | target | what it does |
@@ -133,24 +212,28 @@ transients, the model bench and the planted start-up fault's rerun.
 | `pex` | extracts the drawn core with its capacitance into build/extracted/core.spice |
 | `layout-plot` | a picture of the drawn core, build/plots/core-layout.png |
 | `bias` | the bias cells alone on the core's leaf cells, with CORNER_LIBS, TEMP and BIAS_PARAMS set by hand |
-| `tcltest` | the tcltest suites of loadcalc, the measurement procedures and the layout-rule script |
+| `tcltest` | the tcltest suites in tests/: loadcalc, the measurement procedures, the record tables, the datasheet's generator, the README's results against the datasheet's, and the layout-rule script |
 | `model-test` | known answers of the real-number model in Icarus (tests/model.tcl) |
 | `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
 | `test` | tcltest, model-test, layout-rules, signoff and the pending list, as CI runs it |
-| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (about 35 minutes on 6 cores) |
+| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (14 minutes on 8 cores) |
 | `model` | the model, two-tone and noise benches at each corner's own point, into runs/model.md |
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
 | `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
 | `mismatch` | 30 mismatch samples at tt and at the lowest-gain point (LOWEST_POINT), into build/mismatch.md for runs/mismatch.md |
-| `rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (under a minute on 2 cores) |
-| `datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the records in runs/, the last `signoff run`'s spec/values.csv and curve runs of runs/datasheet.toml (about 10 minutes on 2 cores); where build/signoff/caustab/spec/values.csv is missing it runs `signoff run signoff/caustab.toml` first (about 20 minutes on 8 cores), and it installs gnuplot-nox when gnuplot is missing |
+| `linearity` | after `model`, the model's compression curves in Icarus beside single-tone staircases on the extracted core at each corner's own point, and the largest input inside the device ratings, into runs/linearity.md (25 minutes on 8 cores with the model, while a `signoff run` shared them) |
+| `process-mc` | the ac bench over seeds 1 to 100 of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature, into runs/process-mc.md (3 minutes on 8 cores) |
+| `rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (26 seconds on 8 cores) |
+| `datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the records in runs/, the last `signoff run`'s spec/values.csv and curve runs of runs/datasheet.toml (a minute and a half on 8 cores); where build/signoff/caustab/spec/values.csv is missing it runs `signoff run signoff/caustab.toml` first (18 minutes on 8 cores), and it installs gnuplot-nox when gnuplot is missing |
 | `clean` | removes build/ |
 
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, tclsh 8.6 with tcllib, make,
-Icarus Verilog (iverilog and vvp, for the model),
+Icarus Verilog (iverilog and vvp, for the model), gnuplot for the
+datasheet's plots (`make datasheet` installs Debian's gnuplot-nox where it
+is missing),
 a Python with the klayout module ($PYTHON_EXE, by default
 /opt/eda/bin/python) for tools/layout_rules.py, the IHP SG13G2 kit under
 $PDK_ROOT and the sign-off command `signoff`. signoff is

@@ -9,36 +9,36 @@ commit, and this record is remade when the bias changes.
 
 ## Gain
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 8 --out build/model/main`
 
 Every row met: yes.
 
 | corner | range | Gd (mS) | abs Z_L (ohm) | model (dB) | transistors (dB) | error (dB) | bench time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | high | 88.292 | 87.68 | 17.777 | 17.817 | 0.040 | 350 |
+| tt | high | 88.292 | 87.68 | 17.777 | 17.817 | 0.040 | 365 |
 | tt | low | 33.018 | 88.00 | 9.265 | 9.306 | 0.041 |  |
-| ss_cold | high | 88.516 | 88.09 | 17.839 | 17.811 | 0.028 | 387 |
+| ss_cold | high | 88.516 | 88.09 | 17.839 | 17.811 | 0.028 | 380 |
 | ss_cold | low | 33.109 | 87.76 | 9.264 | 9.291 | 0.027 |  |
-| ff_hot_lowv | high | 87.020 | 85.46 | 17.428 | 17.561 | 0.133 | 275 |
+| ff_hot_lowv | high | 87.020 | 85.46 | 17.428 | 17.561 | 0.133 | 351 |
 | ff_hot_lowv | low | 32.542 | 85.89 | 8.928 | 8.983 | 0.055 |  |
-| ss_hot_fastpass | high | 88.057 | 86.41 | 17.626 | 17.814 | 0.188 | 315 |
+| ss_hot_fastpass | high | 88.057 | 86.41 | 17.626 | 17.814 | 0.188 | 282 |
 | ss_hot_fastpass | low | 32.955 | 86.56 | 9.104 | 9.165 | 0.060 |  |
-| ff_cold_slowpass | high | 85.884 | 87.73 | 17.541 | 17.444 | 0.098 | 321 |
+| ff_cold_slowpass | high | 85.884 | 87.73 | 17.541 | 17.444 | 0.098 | 281 |
 | ff_cold_slowpass | low | 32.120 | 87.63 | 8.989 | 9.003 | 0.014 |  |
 
 ## Noise figure and IIP3
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 8 --out build/model/main`
 
-`signoff sim signoff/caustab.toml noise --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 6 --out build/model/noise_tt`
+`signoff sim signoff/caustab.toml noise --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j 8 --out build/model/noise_tt`
 
-`signoff sim signoff/caustab.toml noise --corner ss_cold --at temp=-40 --at vdd=1.08 --samples 0 -j 6 --out build/model/noise_ss_cold`
+`signoff sim signoff/caustab.toml noise --corner ss_cold --at temp=-40 --at vdd=1.08 --samples 0 -j 8 --out build/model/noise_ss_cold`
 
-`signoff sim signoff/caustab.toml noise --corner ff_hot_lowv --at temp=85 --at vdd=1.08 --samples 0 -j 6 --out build/model/noise_ff_hot_lowv`
+`signoff sim signoff/caustab.toml noise --corner ff_hot_lowv --at temp=85 --at vdd=1.08 --samples 0 -j 8 --out build/model/noise_ff_hot_lowv`
 
-`signoff sim signoff/caustab.toml noise --corner ss_hot_fastpass --at temp=85 --at vdd=1.32 --samples 0 -j 6 --out build/model/noise_ss_hot_fastpass`
+`signoff sim signoff/caustab.toml noise --corner ss_hot_fastpass --at temp=85 --at vdd=1.32 --samples 0 -j 8 --out build/model/noise_ss_hot_fastpass`
 
-`signoff sim signoff/caustab.toml noise --corner ff_cold_slowpass --at temp=-40 --at vdd=1.32 --samples 0 -j 6 --out build/model/noise_ff_cold_slowpass`
+`signoff sim signoff/caustab.toml noise --corner ff_cold_slowpass --at temp=-40 --at vdd=1.32 --samples 0 -j 8 --out build/model/noise_ff_cold_slowpass`
 
 The model's IIP3 is taken from two tones at 2.44 and 2.48 GHz, which fit a
 25 ns window, while the iip3 bench uses 2.440 and 2.450 GHz over 100 ns.
@@ -54,7 +54,7 @@ The law's own IIP3 is that of its third-order term, fitted to single tones.
 
 ## Large-signal law, output level and MODE settling
 
-`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 6 --out build/model/main`
+`signoff sim signoff/caustab.toml model iip3 --samples 0 -j 8 --out build/model/main`
 
 The law is y = x (1 + c3 x^2 + c5 x^4 + c7 x^6) in the port voltage x,
 held beyond its limit. Its gain changes are the transistors' single-tone

@@ -14,10 +14,10 @@ and peak. It is a testbench variant, never a part of the product.
 
 ## Gain over the sheet resistance
 
-- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 2 --out build/rsh-sweep/tt`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner ss_cold_rsh080,ss_cold_rsh090,ss_cold_rsh100,ss_cold_rsh110,ss_cold_rsh120 --at temp=-40 --at vdd=1.08 --samples 0 -j 2 --out build/rsh-sweep/ss_cold`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner ff_hot_lowv_rsh080,ff_hot_lowv_rsh090,ff_hot_lowv_rsh100,ff_hot_lowv_rsh110,ff_hot_lowv_rsh120 --at temp=85 --at vdd=1.08 --samples 0 -j 2 --out build/rsh-sweep/ff_hot_lowv`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 2 --out build/plain` in build/rsh-sweep/plain-shunt, a copy of the project with runs/plain-shunt.patch applied and `make netlist layout` run. Every row met: no, missed gain_typ at tt_rsh080, gain at tt_rsh080.
+- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 8 --out build/rsh-sweep/tt`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner ss_cold_rsh080,ss_cold_rsh090,ss_cold_rsh100,ss_cold_rsh110,ss_cold_rsh120 --at temp=-40 --at vdd=1.08 --samples 0 -j 8 --out build/rsh-sweep/ss_cold`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner ff_hot_lowv_rsh080,ff_hot_lowv_rsh090,ff_hot_lowv_rsh100,ff_hot_lowv_rsh110,ff_hot_lowv_rsh120 --at temp=85 --at vdd=1.08 --samples 0 -j 8 --out build/rsh-sweep/ff_hot_lowv`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 8 --out build/plain` in build/rsh-sweep/plain-shunt, a copy of the project with runs/plain-shunt.patch applied and `make netlist layout` run. Every row met: no, missed gain_typ at tt_rsh080, gain at tt_rsh080.
 
 | load | corner | range | scale | sheet (ohm/sq) | gain (dB) | peak (GHz) |
 |---|---|---|---|---|---|---|
@@ -66,10 +66,10 @@ and peak. It is a testbench variant, never a part of the product.
 
 From the runs of the table above.
 
-- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 2 --out build/rsh-sweep/tt`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner ss_cold_rsh080,ss_cold_rsh090,ss_cold_rsh100,ss_cold_rsh110,ss_cold_rsh120 --at temp=-40 --at vdd=1.08 --samples 0 -j 2 --out build/rsh-sweep/ss_cold`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner ff_hot_lowv_rsh080,ff_hot_lowv_rsh090,ff_hot_lowv_rsh100,ff_hot_lowv_rsh110,ff_hot_lowv_rsh120 --at temp=85 --at vdd=1.08 --samples 0 -j 2 --out build/rsh-sweep/ff_hot_lowv`. Every row met: yes.
-- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 2 --out build/plain` in build/rsh-sweep/plain-shunt, a copy of the project with runs/plain-shunt.patch applied and `make netlist layout` run. Every row met: no, missed gain_typ at tt_rsh080, gain at tt_rsh080.
+- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 8 --out build/rsh-sweep/tt`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner ss_cold_rsh080,ss_cold_rsh090,ss_cold_rsh100,ss_cold_rsh110,ss_cold_rsh120 --at temp=-40 --at vdd=1.08 --samples 0 -j 8 --out build/rsh-sweep/ss_cold`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner ff_hot_lowv_rsh080,ff_hot_lowv_rsh090,ff_hot_lowv_rsh100,ff_hot_lowv_rsh110,ff_hot_lowv_rsh120 --at temp=85 --at vdd=1.08 --samples 0 -j 8 --out build/rsh-sweep/ff_hot_lowv`. Every row met: yes.
+- `signoff sim runs/rsh-sweep.toml ac --corner tt_rsh080,tt_rsh090,tt_rsh100,tt_rsh110,tt_rsh120 --at temp=27 --at vdd=1.2 --samples 0 -j 8 --out build/plain` in build/rsh-sweep/plain-shunt, a copy of the project with runs/plain-shunt.patch applied and `make netlist layout` run. Every row met: no, missed gain_typ at tt_rsh080, gain at tt_rsh080.
 
 | load | corner | range | least (dB) | greatest (dB) | spread (dB) |
 |---|---|---|---|---|---|
