@@ -3,15 +3,7 @@
 
 module model_run;
 
-  real vin;
-  logic mode;
-  real vout, vcm, gain_db, nf_db, iip3_hi_dbm;
-
-  caustab dut (
-      .vin(vin), .mode(mode), .vout(vout), .vcm(vcm),
-      .gain_db(gain_db), .nf_db(nf_db), .iip3_hi_dbm(iip3_hi_dbm)
-  );
-
+  `include "caustab_dut.svh"
   `include "tones.svh"
 
   localparam real PORT_OHM = 50.0;

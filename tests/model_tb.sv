@@ -3,16 +3,9 @@
 
 module model_tb;
 
-  real vin;
-  logic mode;
-  real vout, vcm, gain_db, nf_db, iip3_hi_dbm;
   int checks;
 
-  caustab dut (
-      .vin(vin), .mode(mode), .vout(vout), .vcm(vcm),
-      .gain_db(gain_db), .nf_db(nf_db), .iip3_hi_dbm(iip3_hi_dbm)
-  );
-
+  `include "caustab_dut.svh"
   `include "tones.svh"
 
   // KNOWN ANSWERS
