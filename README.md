@@ -189,18 +189,19 @@ planted start-up fault's rerun.
 
 ## Commands of the specification
 
-The specification names seven commands. Each works on a clean clone with
-the tools below installed; the times are on this machine with 8 cores.
+The specification names seven commands. Each was typed as it stands on a
+clean clone of 49b6e77 after its CI run, on this machine with 8 cores,
+and the times in brackets are those runs'.
 
 | command | what it does |
 |---|---|
 | `make loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load for a 3.0 nH coil of Q 11 tuned to 2.44 GHz with a 90 ohm differential load, from the kit's rppd unit: the unit, the shunt and series resistors, the tank capacitance, the load at 0.8, 1.0 and 1.2 of the unit, and the plain shunt of the same load beside it (under a second) |
-| `make typ MODE=hi` | netlists the schematics, draws the core, then runs every bench at tt, 27 C and 1.2 V on the extracted core and prints the high range's rows with signoff's verdict on each |
-| `make typ MODE=lo` | the same, with the low range's rows |
-| `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with the core's schematic beside it, into runs/corners.md |
-| `make layout pex` | draws the core from layout/core.tcl in Magic into build/gds/core.gds and extracts it with its capacitance into build/extracted/core.spice |
-| `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md |
-| `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md, then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` and the datasheet's curve runs |
+| `make typ MODE=hi` | netlists the schematics, draws the core, then runs every bench at tt, 27 C and 1.2 V on the extracted core and prints the high range's rows with signoff's verdict on each (4 minutes 22 seconds) |
+| `make typ MODE=lo` | the same, with the low range's rows (4 minutes 21 seconds) |
+| `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with the core's schematic beside it, into runs/corners.md (11 minutes 52 seconds; the record came out unchanged) |
+| `make layout pex` | draws the core from layout/core.tcl in Magic into build/gds/core.gds and extracts it with its capacitance into build/extracted/core.spice (5 seconds) |
+| `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (30 seconds) |
+| `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md, then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` and the datasheet's curve runs (6 minutes 23 seconds, with the `signoff run` of CI in place) |
 
 ## Make targets
 
@@ -218,7 +219,7 @@ the tools below installed; the times are on this machine with 8 cores.
 | `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
 | `test` | tcltest, model-test, layout-rules, signoff and the pending list, as CI runs it |
-| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (14 minutes on 8 cores) |
+| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (12 minutes on 8 cores) |
 | `model` | the model, two-tone and noise benches at each corner's own point, into runs/model.md |
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
 | `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
