@@ -89,7 +89,7 @@ figures as run A for every row that it runs, which is all but the model's
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.484 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.366 | 2.366 | 2.366 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 
-Two margins are thin, and they are stated as they are. The high-range gain
+Two margins are thin, and they are stated as they are (run A). The high-range gain
 is 17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against
 the specification's 17 dB, 0.35 dB to spare, and the least of 30 mismatch
 samples at that point is 17.04 dB, 0.04 dB to spare. The supply power is
