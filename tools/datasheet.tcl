@@ -849,9 +849,16 @@ proc pageLinearity {facts} {
         error "[dict get $facts records]/linearity.md: no transistor IIP3"
     }
     lassign [span $gaps] least greatest
+    if {$least >= 0} {
+        set against "reads [number $least] to [number $greatest] dB above"
+    } elseif {$greatest <= 0} {
+        set against "reads [number [expr {-$greatest}]] to [number [expr {-$least}]] dB below"
+    } else {
+        set against "reads from [number [expr {-$least}]] dB below to [number $greatest] dB above"
+    }
     lappend lines "The model's IIP3 is that of its law, which is fitted to single tones and follows\
             their compression, not the two-tone intermodulation of the transistors: in the high range\
-            it reads [number $least] to [number $greatest] dB above the transistors' IIP3. For\
+            it $against the transistors' IIP3. For\
             intermodulation a system simulation takes the model's output iip3_hi_dbm instead, the\
             IIP3 that the model bench measures on the transistors at the same corner with tones at\
             2.44 and 2.48 GHz." ""
