@@ -89,9 +89,9 @@ figures as run A for every row that it runs, which is all but the model's
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.484 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.366 | 2.366 | 2.366 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 
-Two margins are thin, and they are stated as they are (run A). The high-range gain
-is 17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against
-the specification's 17 dB, 0.35 dB to spare, and the least of 30 mismatch
+The thin margins are stated as they are (run A). The high-range gain is
+17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against the
+specification's 17 dB, 0.35 dB to spare, and the least of 30 mismatch
 samples at that point is 17.04 dB, 0.04 dB to spare. The supply power is
 9.53 mW at 1.2 V against 10 mW. The bias settling after a MODE edge, our
 own row, is 0.434 us against 0.5 us at ss_cold, 85 C and 1.08 V.
@@ -99,8 +99,8 @@ own row, is 0.434 us against 0.5 us at ss_cold, 85 C and 1.08 V.
 The process spread is wider than the corners show. Over 500 samples of the
 kit's statistical libraries the high-range gain reads 17.29 to 18.35 dB
 (sigma 0.184 dB), against 17.35 to 18.00 dB over every corner point; no
-sample is below 17 dB, and its least is at -40 C and 1.08 V (runs/process-mc.md,
-and V11 in the design review). The ss and ff cards move the NMOS
+sample is below 17 dB, and its least is at -40 C and 1.08 V
+(runs/process-mc.md, and V11 in the design review). The ss and ff cards move the NMOS
 parameters that set this gain together in directions whose effects cancel.
 The design change that would make the gain follow them less is open.
 
@@ -129,14 +129,14 @@ corner (runs/model.md). Its compression follows the transistors within
 0.3 dB up to -6 dBm in the high range at tt and ff_hot_lowv and up to
 -10 dBm at ss_cold, and in the low range up to -3 dBm at tt and
 ff_hot_lowv and -6 dBm at ss_cold, and parts from them above that
-(runs/linearity.md). Its
-law's IIP3 is not the two-tone IIP3 of the transistors, which the model
-carries as its output iip3_hi_dbm.
+(runs/linearity.md). Its law's IIP3 is not the two-tone IIP3 of the
+transistors; the model carries the transistors' IIP3 as its output
+iip3_hi_dbm.
 
 On the core's own configuration, `signoff run signoff/core.toml` finds no
 DRC error and an LVS match, and its gain row reads 17.82, 17.81 and
-17.56 dB at tt, ss_cold and ff_hot_lowv (2026-12-25, SIGNOFF PASS). That configuration lists only the
-drawn core and the leaf cells under it, and its ac deck includes the
+17.56 dB at tt, ss_cold and ff_hot_lowv (2026-12-25, SIGNOFF PASS). That
+configuration lists only the drawn core and the leaf cells under it, and its ac deck includes the
 netlists of the cells that stay schematic, so signoff judges its gain row
 on the extracted core.
 
