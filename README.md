@@ -182,8 +182,8 @@ bench model); a missing or garbled file stops the model with a message.
 tt, 27 C and 1.2 V, then prints the rows of the chosen range with signoff's verdict on
 each. `make test` runs the tcltest suites and our own layout-rule script, then
 `signoff run` on each configuration in signoff/, then prints
-signoff/pending. On 8 cores the whole of it took 10 minutes 39 seconds
-(`bash .ci/run` on a clean clone of 49b6e77 with an empty HOME,
+signoff/pending. On 8 cores the whole of it took 9 minutes 39 seconds
+(`bash .ci/run` on a clean clone of f2d6b3c with an empty HOME,
 2026-12-25), most of it the two-tone transients, the model bench and the
 planted start-up fault's rerun.
 
