@@ -90,9 +90,14 @@ proc tableCells {line} {
     return $cells
 }
 
+# A finite decimal number: no blank, no comma for a point, no inf or nan.
+proc finiteNumber {text} {
+    return [expr {[string is double -strict $text] && [string tolower [string trimleft $text +-]] ni {inf nan}}]
+}
+
 proc recordNumber {row column} {
     set text [dict get $row $column]
-    if {![string is double -strict $text] || [string tolower [string trimleft $text +-]] in {inf nan}} {
+    if {![finiteNumber $text]} {
         error "[dict get $row @where]: \"$column\" is not a number: \"$text\""
     }
     return [expr {double($text)}]
@@ -135,7 +140,7 @@ proc signoffValues {path} {
             error "$path:$number: [llength $fields] fields, not 5"
         }
         lassign $fields row where value unit netlist
-        if {![string is double -strict $value] || [string tolower [string trimleft $value +-]] in {inf nan}} {
+        if {![finiteNumber $value]} {
             error "$path:$number: the value of $row at $where is not a number: \"$value\""
         }
         dict lappend values $row [list $where $value $unit $netlist]
