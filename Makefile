@@ -62,26 +62,40 @@ bias: build/xschem/bias_gm.spice build/xschem/bias_dist.spice
 	@grep -E '^[a-z_][a-z0-9_]* = ' build/bias/bias.log
 
 # LAYOUT
-# The drawn core from layout/core.tcl, its extraction and a picture of it.
+# Each drawn cell from its script layout/CELL.tcl: build/gds/CELL.gds, its
+# LEF abstract build/lef/CELL.lef, its extraction and a picture of it.
 # Magic exits 0 after some errors, so each output is removed first and
-# checked afterwards.
+# checked afterwards. pex extracts each cell through its own configuration
+# and then fails, naming the net, where a net that a bench or a start point
+# names is missing from an extracted netlist.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
-.PHONY: layout pex layout-plot
-layout:
-	@mkdir -p build/gds
-	rm -f build/gds/core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/core.log 2>&1 || { cat build/gds/core.log; exit 1; }
-	@test -s build/gds/core.gds || { cat build/gds/core.log; echo "layout: build/gds/core.gds was not written" >&2; exit 1; }
+DRAWN := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
+.PHONY: layout pex layout-plot $(addprefix layout-,$(DRAWN))
+layout: $(addprefix layout-,$(DRAWN))
+
+$(addprefix layout-,$(DRAWN)): layout-%: $(NETLISTS)
+	@mkdir -p build/gds build/lef
+	rm -f build/gds/$*.gds build/lef/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s build/gds/$*.gds || { cat build/gds/$*.log; echo "layout: build/gds/$*.gds was not written" >&2; exit 1; }
+	@test -s build/lef/$*.lef || { cat build/gds/$*.log; echo "layout: build/lef/$*.lef was not written" >&2; exit 1; }
 
 pex: layout netlist
-	rm -f build/extracted/core.spice
-	signoff extract signoff/core.toml core
-	@test -s build/extracted/core.spice || { echo "pex: build/extracted/core.spice was not written" >&2; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -f build/extracted/$$cell.spice; \
+	  echo "signoff extract signoff/$$cell.toml $$cell"; \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  test -s build/extracted/$$cell.spice || { echo "pex: build/extracted/$$cell.spice was not written" >&2; exit 1; }; \
+	done
+	tclsh tools/netcheck.tcl spice/caustab.sp build/extracted $(DRAWN)
 
 layout-plot: layout
 	@mkdir -p build/plots
-	$(PYTHON_EXE) layout/plot.py build/gds/core.gds build/plots/core-layout.png
+	@for cell in $(DRAWN); do \
+	  echo "$(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds build/plots/$$cell-layout.png"; \
+	  $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds build/plots/$$cell-layout.png || exit 1; \
+	done
 
 # LAYOUT RULES
 # LU.b and the wide-metal spacing, measured on the drawn core by our own

@@ -3,10 +3,11 @@ source [file join [file dirname [info script]] command.tcl]
 start follower
 
 # LOOP BREAK
-# The follower loop closes through the pass device's gate at vpass. The
-# copy of the netlist moves that gate to vpass_loop and puts VLOOP and ILOOP
-# at the break, inside bias_dist, so the loop is opened for AC only and both
-# sides keep their load.
+# The follower loop closes through the pass device's gate at vpass, a
+# labelled net of the drawn bias_dist. The copy of the netlist moves that
+# gate to vpass_loop and puts VLOOP and ILOOP at the break, inside bias_dist,
+# so the loop is opened for AC only and both sides keep their load. The
+# extracted cell has one device a finger, so every PMOS gate on vpass moves.
 proc openLoop {text} {
     set lines [split $text \n]
     set start [lsearch -regexp $lines {(?i)^\.subckt\s+bias_dist\s}]
@@ -25,11 +26,12 @@ proc openLoop {text} {
             lappend gates $index
         }
     }
-    if {[llength $gates] != 1} {
-        fail "expected one device in bias_dist with its gate on vpass, found [llength $gates]"
+    if {![llength $gates]} {
+        fail "found no PMOS device in bias_dist with its gate on vpass"
     }
-    set index [lindex $gates 0]
-    lset lines $index [regsub {^(\S+\s+\S+\s+)vpass(\s)} [lindex $lines $index] {\1vpass_loop\2}]
+    foreach index $gates {
+        lset lines $index [regsub {^(\S+\s+\S+\s+)vpass(\s)} [lindex $lines $index] {\1vpass_loop\2}]
+    }
     set break [list "VLOOP vpass_loop vpass dc 0 ac {vloop_ac}" "ILOOP 0 vpass dc 0 ac {iloop_ac}"]
     return [join [linsert $lines $stop {*}$break] \n]
 }
@@ -44,7 +46,6 @@ close $channel
 # INJECTION RUNS
 # One part for both ranges, MODE altered between the analyses. The input
 # is terminated by the source resistors and carries no signal.
-set node xlna.xlna.xdut.xbdist
 foreach {injection voltage current} {voltage 1 0 current 0 1} {
     set body "
 .param vloop_ac=$voltage iloop_ac=$current
@@ -64,15 +65,15 @@ alter VMODE dc=[expr {$range eq "hi" ? $supply : 0}]
 ac dec 20 1e3 1e10
 "
         if {$injection eq "voltage"} {
-            append body "let vx_re = real(v($node.vpass_loop))
-let vx_im = imag(v($node.vpass_loop))
-let vy_re = real(v($node.vpass))
-let vy_im = imag(v($node.vpass))
+            append body "let vx_re = real(v(xlna.xlna.xdut.xbdist.vpass_loop))
+let vx_im = imag(v(xlna.xlna.xdut.xbdist.vpass_loop))
+let vy_re = real(v(xlna.xlna.xdut.xbdist.vpass))
+let vy_im = imag(v(xlna.xlna.xdut.xbdist.vpass))
 wrdata ${injection}_$range.dat vx_re vx_im vy_re vy_im
 "
         } else {
-            append body "let iloop_re = real(i(v.$node.vloop))
-let iloop_im = imag(i(v.$node.vloop))
+            append body "let iloop_re = real(i(v.xlna.xlna.xdut.xbdist.vloop))
+let iloop_im = imag(i(v.xlna.xlna.xdut.xbdist.vloop))
 wrdata ${injection}_$range.dat iloop_re iloop_im
 "
         }

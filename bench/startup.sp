@@ -1,4 +1,9 @@
 caustab start-up bench
+* Schematic cells that a drawn cell's own configuration does not list.
+* Where they are listed, signoff supplies them and drops these copies.
+.include $ROOT/build/xschem/bias_gm.spice
+.include $ROOT/build/xschem/bias_dist.spice
+.include $ROOT/build/xschem/tank_trim.spice
 .include $ROOT/spice/coils.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/caustab.sp

@@ -1,18 +1,7 @@
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
+# CAUSTAB CORE
+# Input pair, cascode units and the compensated load's unit-resistor array.
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Magic fills a contact area with cuts at the kit's size and pitch.
-proc vias {types x1 y1 x2 y2} {
-    foreach type $types {
-        rect $type $x1 $y1 $x2 $y2
-    }
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # Metal4 strap doubled on Metal5
 proc strap {x1 y1 x2 y2} {
@@ -27,33 +16,7 @@ proc landing {buses net x1 x2} {
     vias via5 $x1 [expr {$y + 0.32}] $x2 [expr {$y + $height - 0.32}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# A generated device is placed by the lower left corner of its guard-ring
-# centre line, so devices at a pitch of that ring share their rings.
-proc device {type x y args} {
-    box [um $x] [um $y] [um $x] [um $y]
-    set name device[incr ::devices]
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set cell [instance list celldef]
-    select clear
-    return $cell
-}
-
-proc place {cell x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell
-}
-
-proc draw {output} {
-    # Generated cells get random names, so the seed keeps the GDS repeatable.
-    random seed 1
-    load core
+proc draw {} {
     set xc 42.84
 
     # INPUT PAIR
@@ -388,14 +351,6 @@ proc draw {output} {
     # PINS ON THE SOURCE STRAPS
     pin sp m7 [lindex $spstrap 0] 0 [lindex $spstrap 1] 1.0
     pin sn m7 [lindex $snstrap 0] 0 [lindex $snstrap 1] 1.0
-
-    select top cell
-    gds write $output
 }
 
-set devices 0
-if {[catch {draw build/gds/core.gds} message]} {
-    puts stderr "core.tcl: $message"
-    exit 1
-}
-quit -noprompt
+build core draw
