@@ -113,5 +113,10 @@ let yout = 0.5 / (v(outp)-v(outn))
 let gout_lo_ms = real(yout) * 1e3
 let bout_lo_ms = imag(yout) * 1e3
 print gout_lo_ms bout_lo_ms
+
+* RANGE DIFFERENCE
+* The trim exists to make this small. The step barely moves with it.
+let bout_step_ms = abs(bout_lo_ms - ac3.bout_hi_ms)
+print bout_step_ms
 .endc
 .end

@@ -17,7 +17,8 @@ VEP1 emfp tp sin(0 {tone} 2.440e9)
 VEP2 tp 0 sin(0 {tone} 2.450e9)
 VEN1 emfn tn sin(0 {-tone} 2.440e9)
 VEN2 tn 0 sin(0 {-tone} 2.450e9)
-XHI vdd 0 vdd emfp emfn inp inn outp outn lna_fixture
+VMODE modein 0 {vdd}
+XLNA vdd 0 modein emfp emfn inp inn outp outn lna_fixture
 
 .save v(outp) v(outn)
 
@@ -27,12 +28,28 @@ XHI vdd 0 vdd emfp emfn inp inn outp outn lna_fixture
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* HIGH RANGE
 * 100 ns after 20 ns of settling holds one period of the 10 MHz spacing.
 tran 2p 120n 20n 4p
 let vout = v(outp)-v(outn)
 linearize vout
-set wr_singlescale
-set wr_vecnames
 wrdata tones.dat vout
+
+* LOW RANGE
+* The input stage sets the IIP3 in both ranges, while the output is 9 dB
+* smaller here, so the tones are raised to -30 dBm each to keep the
+* products as far above the numerical floor.
+alter VMODE dc=0
+alter @VEP1[sin] = [ 0 10m 2.440e9 ]
+alter @VEP2[sin] = [ 0 10m 2.450e9 ]
+alter @VEN1[sin] = [ 0 -10m 2.440e9 ]
+alter @VEN2[sin] = [ 0 -10m 2.450e9 ]
+tran 2p 120n 20n 4p
+let vout = v(outp)-v(outn)
+linearize vout
+wrdata tones_lo.dat vout
 .endc
 .end

@@ -4,8 +4,10 @@
 # on it would be dropped or stop the run.
 #
 # usage: tclsh tools/netcheck.tcl TOP.sp EXTRACTED_DIR CELL ...
-# TOP.sp gives each instance's cell; every file under bench/ is read for
-# names of the form x<instance>.<net>.
+# TOP.sp gives each instance's cell; every deck under bench/ is read for
+# hierarchical names whose last two parts are x<instance>.<net>. The
+# command benches' scripts are not read, because they name nets that they
+# add to their own copies of the netlist (the follower's vpass_loop).
 
 proc fail {message} {
     puts stderr "netcheck: $message"
@@ -41,16 +43,17 @@ foreach line [split [readFile $top] \n] {
 
 # NETS THAT THE BENCHES NAME
 set wanted [dict create]
-set benches [lsort [glob -nocomplain -types f bench/*]]
+set benches [lsort [glob -nocomplain -types f bench/*.sp]]
 if {![llength $benches]} {
-    fail "no bench files under bench/"
+    fail "no decks under bench/"
 }
 foreach path $benches {
     set text [string tolower [readFile $path]]
-    foreach {match instance net} [regexp -all -inline {\m(x[a-z0-9_]+)\.([a-z][a-z0-9_]*)\M} $text] {
+    foreach name [regexp -all -inline {\mx[a-z0-9_]+(?:\.[a-z0-9_]+)+} $text] {
+        set instance [lindex [split $name .] end-1]
+        set net [lindex [split $name .] end]
         if {![dict exists $instances $instance]} continue
-        set cell [dict get $instances $instance]
-        dict set wanted $cell $net [file tail $path]
+        dict set wanted [dict get $instances $instance] $net [file tail $path]
     }
 }
 

@@ -4,24 +4,49 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=outp}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=outn}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=vstr}
-C {ipin.sym} -400 -300 0 0 {name=p5 lab=vcon}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-T {LOW-RANGE TRIM} -60 -520 0 0 0.40 0.40 {}
-T {The five steered main cascodes of a half are off in the low range and load OUT with about 99 fF less than when on. Each switch puts that back, so both ranges tune alike.} -60 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=C1
+T {LOW-RANGE TRIM} -300 -600 0 0 0.40 0.40 {}
+T {The five steered main cascodes of a half are off in the low range and load OUT
+with about 99 fF less than when on. Each switch puts that back, so both ranges tune alike.} -300 -560 0 0 0.25 0.25 {}
+N -20 -380 -20 -330 {lab=outp}
+N -20 -270 -20 -220 {lab=tp}
+N -20 -220 -20 -180 {lab=tp}
+N -140 -220 -20 -220 {lab=tp}
+N -140 -220 -140 -180 {lab=tp}
+N -140 -120 -140 -80 {lab=vcon}
+N 20 -150 200 -150 {lab=vstr}
+N 200 -150 380 -150 {lab=vstr}
+N 200 -220 200 -150 {lab=vstr}
+N -40 -150 -20 -150 {lab=vss}
+N -40 -150 -40 -120 {lab=vss}
+N -40 -120 -20 -120 {lab=vss}
+N -20 -120 -20 -60 {lab=vss}
+N -20 -60 200 -60 {lab=vss}
+N 200 -60 420 -60 {lab=vss}
+N 200 -60 200 -20 {lab=vss}
+N 420 -380 420 -330 {lab=outn}
+N 420 -270 420 -220 {lab=tn}
+N 420 -220 420 -180 {lab=tn}
+N 420 -220 540 -220 {lab=tn}
+N 540 -220 540 -180 {lab=tn}
+N 420 -150 440 -150 {lab=vss}
+N 440 -150 440 -120 {lab=vss}
+N 420 -120 440 -120 {lab=vss}
+N 420 -120 420 -60 {lab=vss}
+N 540 -120 540 -80 {lab=vcon}
+C {iopin.sym} -20 -380 3 0 {name=p1 lab=outp}
+C {iopin.sym} 420 -380 3 0 {name=p2 lab=outn}
+C {ipin.sym} 200 -220 1 0 {name=p3 lab=vstr}
+C {ipin.sym} -140 -80 3 0 {name=p5 lab=vcon}
+C {iopin.sym} 200 -20 1 0 {name=p4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -20 -300 0 0 {name=C1
 model=cap_cmim
 w=7.8e-6
 l=7.8e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 0 -330 0 1 {name=l1 lab=outp}
-C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=tp}
-T {sets the on-off difference} 20 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M1
+T {sets the on-off difference} -240 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 1 {name=M1
 l=0.13e-6
 w=20e-6
 ng=4
@@ -29,20 +54,30 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -180 0 1 {name=l3 lab=tp}
-C {lab_pin.sym} -20 -150 0 0 {name=l4 lab=vstr}
-C {lab_pin.sym} 20 -120 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=vss}
-T {about 50 ohm on, which adds half a percent to the tank conductance; off, its drain junction leaves about 12 fF a side} -60 -105 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=C2
+T {about 50 ohm on, which adds half a percent
+to the tank conductance; off, its drain
+junction leaves about 12 fF a side} 40 -135 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -140 -150 0 1 {name=R1
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {55 kohm to vcon, which sits at the cascode level
+while the switch is off, so the output swing does
+not turn the switch on. With the switch on, vcon
+is at VSS and no current flows.} -560 -40 0 0 0.25 0.25 {}
+C {lab_wire.sym} -80 -220 0 0 {name=l1 lab=tp}
+C {sg13g2_pr/cap_cmim.sym} 420 -300 0 0 {name=C2
 model=cap_cmim
 w=7.8e-6
 l=7.8e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 400 -330 0 1 {name=l7 lab=outn}
-C {lab_pin.sym} 400 -270 0 1 {name=l8 lab=tn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M2
 l=0.13e-6
 w=20e-6
@@ -51,11 +86,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -180 0 1 {name=l9 lab=tn}
-C {lab_pin.sym} 380 -150 0 0 {name=l10 lab=vstr}
-C {lab_pin.sym} 420 -120 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 420 -150 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 -150 0 0 {name=R1
+C {sg13g2_pr/rhigh.sym} 540 -150 0 0 {name=R2
 w=0.5e-6
 l=20e-6
 model=rhigh
@@ -64,17 +95,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 200 -180 0 1 {name=l13 lab=tp}
-C {lab_pin.sym} 200 -120 0 1 {name=l14 lab=vcon}
-T {55 kohm to vcon, which sits at the cascode level while the switch is off, so the output swing does not turn the switch on. With the switch on, vcon is at VSS and no current flows.} 220 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 -150 0 0 {name=R2
-w=0.5e-6
-l=20e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 -180 0 1 {name=l15 lab=tn}
-C {lab_pin.sym} 600 -120 0 1 {name=l16 lab=vcon}
+C {lab_wire.sym} 480 -220 0 0 {name=l2 lab=tn}
+C {lab_pin.sym} 540 -80 0 0 {name=l3 lab=vcon}
