@@ -161,18 +161,25 @@ mode-change: netlist layout
 
 # DATASHEET
 # doc/datasheet.md and its plots from the records in runs/, the last signoff
-# run's spec/values.csv and the curve benches of runs/datasheet.toml. Where
-# that signoff run is missing it is made first, which takes about 20 minutes
-# on 8 cores. gnuplot is installed as CI installs its packages.
+# run's spec/values.csv, each drawn cell's own sign-off report and the curve
+# benches of runs/datasheet.toml. Where a signoff run is missing it is made
+# first; that of signoff/caustab.toml takes about 20 minutes on 8 cores.
+# gnuplot is installed as CI installs its packages.
 SIGNOFF_OUT ?= build/signoff/caustab
 SIGNOFF_COMMAND ?= signoff run $(CONFIG)
 RECORDS ?= runs
 CURVES_COMMAND = signoff sim runs/datasheet.toml ac_curve noise_curve startup_curve mode_curve \
   --corner tt,ss_cold,ff_hot_lowv --samples 0 -j $(CORES) --out build/datasheet/curves
 .PHONY: datasheet
-datasheet: netlist layout layout-plot
+datasheet: netlist layout pex layout-plot
 	@command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
 	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not installed" >&2; exit 1; }
+	@for cell in $(DRAWN); do \
+	  if [ ! -f build/signoff/$$cell/report.json ]; then \
+	    echo "datasheet: no report of signoff/$$cell.toml, so running signoff run signoff/$$cell.toml first"; \
+	    signoff run signoff/$$cell.toml || test -f build/signoff/$$cell/report.json || exit 1; \
+	  fi; \
+	done
 	@if [ ! -f $(SIGNOFF_OUT)/spec/values.csv ]; then \
 	  if [ "$(SIGNOFF_OUT)" != build/signoff/caustab ]; then echo "datasheet: $(SIGNOFF_OUT)/spec/values.csv is missing" >&2; exit 1; fi; \
 	  echo "datasheet: no spec/values.csv in $(SIGNOFF_OUT), so running $(SIGNOFF_COMMAND) first"; \

@@ -179,9 +179,12 @@ left the circuit as it was.
        put a part at ff_cold_slowpass, -40 C, 1.08 V below 17 dB.
      - minor
      - Not changed. The sensitivity is recorded here and in the note on the
-       bias architecture. The kit's corners hold the design, and nothing in
-       the kit can tell how far silicon moves that difference.
-     - gain_samples_lowest row (17.11 dB least of 30 samples)
+       bias architecture. The kit's corners hold the design. The kit's
+       statistical libraries do move that difference, through the NMOS ctl
+       and dphibo, and the process Monte Carlo records what this does to
+       the gain (V11).
+     - gain_samples_lowest row (17.11 dB least of 30 samples);
+       runs/process-mc.md (make process-mc)
    * - B2
      - With REXT shorted the core current reaches 4.9 times nominal at ff,
        res bcs, -40 C and 1.32 V, against about three times at tt.

@@ -4,35 +4,6 @@
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# SIZES FROM THE NETLIST
-proc readsizes {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sizes [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^X(\S+)\s} $line -> name]} continue
-        set values [dict create]
-        foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
-            dict set values $key $value
-        }
-        dict set sizes $name $values
-    }
-    return $sizes
-}
-
-proc size {name key} {
-    set value [dict get $::sizes $name $key]
-    if {$key eq "ng"} {return $value}
-    return [expr {round($value * 1e9) / 1000.0}]
-}
-
-# finger width, length and finger count of a MOS instance
-proc fingers {name} {
-    set ng [size $name ng]
-    return [list [expr {[size $name w] / $ng}] [size $name l] $ng]
-}
-
 # GENERATED CELLS
 # One generated cell for each set of parameters, placed by its centre.
 proc generate {type cx cy hx hy args} {
@@ -163,7 +134,6 @@ proc gatevia {cx l nf y} {
 }
 
 proc draw {} {
-    set ::sizes [readsizes [file join [file dirname [info script]] .. build xschem bias_gm.spice]]
     set ::generated [dict create]
     set ::wires {}
     set ::buses [dict create]

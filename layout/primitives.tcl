@@ -1,7 +1,10 @@
 # Drawing primitives shared by the cell scripts: boxes on the kit's 5 nm
-# grid, contact fills, port labels and the kit's device generators. Each
-# cell script sources this file, draws its cell in a proc and hands that
-# proc to build, which writes the GDS and the LEF abstract under build/.
+# grid, contact fills, port labels, the kit's device generators, sizes from
+# the schematic and marker cells. Each cell script sources this file, draws
+# its cell in a proc and hands that proc to build, which reads the sizes and
+# writes the GDS and the LEF abstract under build/.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
@@ -49,6 +52,84 @@ proc place {cell x y} {
     getcell $cell
 }
 
+# SIZES FROM THE SCHEMATIC
+# A leaf cell is drawn from the sizes in its schematic's netlist, so that a
+# size changed there redraws without rework. w and l are kept in um to 1 nm,
+# and ng is 1 where the netlist gives none. The core has no such netlist;
+# its script holds its own sizes.
+proc readSizes {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+)\s} $line -> name]} continue
+        set values [dict create ng 1]
+        foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            if {$key in {w l}} {
+                set value [expr {round($value * 1e9) / 1000.0}]
+            }
+            dict set values $key $value
+        }
+        dict set sizes $name $values
+    }
+    return $sizes
+}
+
+proc size {name key} {
+    return [dict get $::sizes $name $key]
+}
+
+# finger width, length and finger count of a MOS instance
+proc fingers {name} {
+    set ng [size $name ng]
+    return [list [expr {[size $name w] / $ng}] [size $name l] $ng]
+}
+
+# MARKER CELLS
+# Magic writes rhigh without nSD and both poly resistors without EXTBlock,
+# and no mask hint gives nSD. Such layers go into a one-cell GDS file of
+# plain rectangles, each {layer datatype x1 y1 x2 y2} in um, written record
+# by record (units of 1 nm) and read back read-only, so that Magic copies
+# them into its output unchanged.
+proc gdsRecord {type data} {
+    return [binary format SS [expr {4 + [string length $data]}] $type]$data
+}
+
+proc gdsText {text} {
+    if {[string length $text] % 2} {append text \0}
+    return $text
+}
+
+proc markerCell {name shapes} {
+    set date [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
+    set data [gdsRecord 0x0002 [binary format S 600]]
+    append data [gdsRecord 0x0102 $date]
+    append data [gdsRecord 0x0206 [gdsText markers]]
+    append data [gdsRecord 0x0305 [binary format H* 3E4189374BC6A7EF3944B82FA09B5A51]]
+    append data [gdsRecord 0x0502 $date]
+    append data [gdsRecord 0x0606 [gdsText $name]]
+    foreach shape $shapes {
+        lassign $shape layer datatype
+        lassign [lmap value [lrange $shape 2 end] {expr {round($value * 1000)}}] x1 y1 x2 y2
+        append data [gdsRecord 0x0800 {}]
+        append data [gdsRecord 0x0D02 [binary format S $layer]]
+        append data [gdsRecord 0x0E02 [binary format S $datatype]]
+        append data [gdsRecord 0x1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+        append data [gdsRecord 0x1100 {}]
+    }
+    append data [gdsRecord 0x0700 {}]
+    append data [gdsRecord 0x0400 {}]
+    set path [file join $::root build gds $name.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+    gds readonly true
+    gds read $path
+    gds readonly false
+    return $name
+}
+
 # Generated cells get random names, so the seed keeps the GDS repeatable.
 # Magic exits 0 after most errors, so an error in the drawing exits 1 here
 # and the Makefile checks that both files were written.
@@ -56,6 +137,8 @@ proc build {cell drawing} {
     set ::devices 0
     if {[catch {
         random seed 1
+        set netlist [file join $::root build xschem $cell.spice]
+        set ::sizes [expr {[file exists $netlist] ? [readSizes $netlist] : {}}]
         load $cell
         $drawing
         select top cell

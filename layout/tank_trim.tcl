@@ -4,81 +4,24 @@
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-set netlist [file join [file dirname [info script]] .. build xschem tank_trim.spice]
-
-# SIZES FROM THE SCHEMATIC
-# w and l of every instance in um, and ng of the switches
-proc sizes {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set devices [dict create]
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $fields 0]]} continue
-        set name [string toupper [string range [lindex $fields 0] 1 end]]
-        foreach field $fields {
-            if {[regexp {^(w|l|ng)=(\S+)$} $field -> key value]} {
-                if {$key ne "ng"} {set value [format %.3f [expr {$value * 1e6}]]}
-                dict set devices $name $key $value
-            }
-        }
-    }
-    return $devices
-}
-
 # Sizes of one half. The layout is mirror-symmetric, so the halves must agree.
-proc half {devices} {
+proc half {} {
     set sizes {}
     foreach {device keys} {C {w l} M {w l ng} R {w l}} {
         foreach key $keys {
             foreach index {1 2} {
-                if {![dict exists $devices $device$index $key]} {
-                    error "no $key for $device$index in $::netlist"
+                if {![dict exists $::sizes $device$index $key]} {
+                    error "no $key for $device$index in the schematic's netlist"
                 }
             }
-            set value [dict get $devices ${device}1 $key]
-            if {$value != [dict get $devices ${device}2 $key]} {
+            set value [size ${device}1 $key]
+            if {$value != [size ${device}2 $key]} {
                 error "${device}1 and ${device}2 differ in $key"
             }
             dict set sizes $device $key $value
         }
     }
     return $sizes
-}
-
-# Magic writes rhigh without its nSD, and no mask hint gives one. The
-# marker is written as a one-cell GDS file and read back read-only, so that
-# Magic copies its rectangle into the GDS unchanged.
-proc marker {path cell layer datatype x1 y1 x2 y2} {
-    set record {{type data} {
-        return [binary format Su [expr {[string length $data] + 4}]][binary format H4 $type]$data
-    }}
-    set name [expr {[string length $cell] % 2 ? "$cell\0" : $cell}]
-    set date [binary format Su12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    set points {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-    }
-    set data [apply $record 0002 [binary format Su 600]]
-    append data [apply $record 0102 $date]
-    append data [apply $record 0206 $name]
-    append data [apply $record 0305 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]]
-    append data [apply $record 0502 $date]
-    append data [apply $record 0606 $name]
-    append data [apply $record 0800 {}]
-    append data [apply $record 0D02 [binary format Su $layer]]
-    append data [apply $record 0E02 [binary format Su $datatype]]
-    append data [apply $record 1003 [binary format I* $points]]
-    append data [apply $record 1100 {}]
-    append data [apply $record 0700 {}]
-    append data [apply $record 0400 {}]
-    set channel [open $path wb]
-    puts -nonewline $channel $data
-    close $channel
-    gds readonly true
-    gds read $path
-    gds readonly false
 }
 
 # A generated device cell with the instance that the generator leaves at
@@ -100,7 +43,7 @@ proc extent {cell} {
 }
 
 proc draw {} {
-    set sizes [half [sizes $::netlist]]
+    set sizes [half]
     set ng [dict get $sizes M ng]
     set finger [expr {[dict get $sizes M w] / $ng}]
 
@@ -119,7 +62,7 @@ proc draw {} {
     load $feed
     property MASKHINTS_EXTBLOCK [join $bound]
     load tank_trim
-    marker [file normalize build/gds/tank_trim_nsd.gds] tank_trim_nsd 7 0 {*}$bound
+    set nsd [markerCell tank_trim_nsd [list [list 7 0 {*}$bound]]]
     load tank_trim
 
     # FLOORPLAN
@@ -178,7 +121,7 @@ proc draw {} {
 
         # feed, its upper head stacked up to the plate
         place $feed [expr {$x - $feedwidth / 2.0}] $feedy
-        place tank_trim_nsd $x [expr {$feedy + $feedlength / 2.0}]
+        place $nsd $x [expr {$feedy + $feedlength / 2.0}]
         foreach layer {m2 m3 m4} {
             rect $layer [expr {$x - 0.3}] [expr {$head - 0.3}] [expr {$x + 0.3}] [expr {$head + 0.3}]
         }

@@ -43,9 +43,10 @@ XCORE gp gn sp sn lp ln outp outn rmid vdd vss vcas vcon vstr core
 XLOAD vdd lpc lnc load_coil
 RWIREP lpc lp 0.39
 RWIREN lnc ln 0.38
-* Tank MIM is the resonating 1.25 pF less the output's own capacitance, so
-* that both ranges have zero phase at 2.44 GHz.
-XCTANK outp outn cap_cmim w=25u l=25u
+* Tank MIM is the resonating 1.25 pF less the output's own capacitance, the
+* drawn trim's wiring included, so that both ranges have zero phase at
+* 2.44 GHz.
+XCTANK outp outn cap_cmim w=24.95u l=24.95u
 XTRIM outp outn vstr vcon vss tank_trim
 * WIRE LOADS
 * Estimates of the routes outside the drawn core, from its pins to the coils,

@@ -152,6 +152,17 @@ test datasheet-source-3 {a bench that the configuration lacks is an error} -body
     inScratch {benchOf config.toml noise}
 } -returnCodes error -match glob -result {*has no bench noise}
 
+# MIM AREA
+
+test datasheet-mim-1 {extracted sizes in um and schematic sizes in m both count} -body {
+    set path [makeFile "* cells\nX2 outp tp cap_cmim l=7.8u w=7.8u\nXC1 vdd pg cap_cmim w=60e-6 l=60e-6 m=1\nXR1 a b vss rppd w=3u l=18u\n" mim.spice]
+    within [mimArea $path] [expr {7.8 * 7.8 + 3600}] 1e-6
+} -result 1
+
+test datasheet-mim-2 {a MIM line without its size is an error} -body {
+    mimArea [makeFile "XC1 a b cap_cmim m=1\n" mimbad.spice]
+} -returnCodes error -match glob -result {*without w and l*}
+
 cleanupTests
 if {$ownScratch ne ""} {
     file delete -force $ownScratch

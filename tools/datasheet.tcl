@@ -511,14 +511,68 @@ proc plotMode {facts} {
 
 proc copyLayout {facts} {
     global largestPlot
-    set picture build/plots/core-layout.png
-    if {![file isfile $picture] || [file size $picture] == 0} {
-        error "$picture is missing; make layout-plot draws it"
+    foreach cell [dict get $facts netlists drawn] {
+        set picture build/plots/$cell-layout.png
+        if {![file isfile $picture] || [file size $picture] == 0} {
+            error "$picture is missing; make layout-plot draws it"
+        }
+        if {[file size $picture] >= $largestPlot} {
+            error "$picture is [file size $picture] bytes, over $largestPlot"
+        }
+        file copy -force $picture [file join [dict get $facts plots] $cell-layout.png]
     }
-    if {[file size $picture] >= $largestPlot} {
-        error "$picture is [file size $picture] bytes, over $largestPlot"
+}
+
+# DRAWN CELLS
+# Area and wiring capacitance from each cell's own sign-off run, and the MIM
+# area from its extracted netlist. The top level's MIM capacitors are not
+# drawn, so their area comes from its SPICE level.
+proc mimArea {path} {
+    set area 0.0
+    foreach line [split [readFile $path] \n] {
+        if {![regexp -nocase {^x\S*\s.*\scap_cmim\s} $line]} continue
+        set w {}
+        set l {}
+        foreach field [regexp -all -inline {\S+} $line] {
+            regexp -nocase {^w=([0-9.eE+-]+)u?$} $field -> w
+            regexp -nocase {^l=([0-9.eE+-]+)u?$} $field -> l
+        }
+        if {$w eq "" || $l eq ""} {
+            error "$path: a cap_cmim line without w and l: $line"
+        }
+        foreach name {w l} {
+            set value [set $name]
+            set $name [expr {$value < 1e-3 ? $value * 1e6 : $value}]
+        }
+        set area [expr {$area + $w * $l}]
     }
-    file copy -force $picture [file join [dict get $facts plots] core-layout.png]
+    return $area
+}
+
+proc drawnCells {drawn top} {
+    set cells {}
+    foreach cell $drawn {
+        set reportPath build/signoff/$cell/report.json
+        if {![file isfile $reportPath]} {
+            error "$reportPath is missing; signoff run signoff/$cell.toml writes it"
+        }
+        set report [json::json2dict [readFile $reportPath]]
+        foreach key [list verdict figures] {
+            if {![dict exists $report $key]} {
+                error "$reportPath has no $key"
+            }
+        }
+        set figures [dict get $report figures]
+        foreach figure [list $cell.area_um2 $cell.wiring_fF] {
+            if {![dict exists $figures $figure]} {
+                error "$reportPath has no figure $figure"
+            }
+        }
+        lappend cells [dict create name $cell verdict [dict get $report verdict] \
+                area [dict get $figures $cell.area_um2] wiring [dict get $figures $cell.wiring_fF] \
+                mim [mimArea build/extracted/$cell.spice]]
+    }
+    return [dict create cells $cells topMim [mimArea $top]]
 }
 
 # RECORDS
@@ -606,7 +660,11 @@ proc span {values} {
 }
 
 proc extracted {facts} {
-    return [expr {[llength [dict get $facts netlists drawn]] ? "extracted core" : "schematic"}]
+    set drawn [dict get $facts netlists drawn]
+    if {![llength $drawn]} {
+        return schematic
+    }
+    return [expr {$drawn eq "core" ? "extracted core" : "extracted cells"}]
 }
 
 proc pageOpening {facts} {
@@ -906,10 +964,41 @@ proc pageTransients {facts} {
     lappend lines [figureLine $facts startup.png "Supply and supply current during the ramp" $command] ""
     lappend lines [figureLine $facts mode-change.png "MODE, supply current and cascode line through a MODE change" \
             $command] ""
-    lappend lines "## Drawn core" ""
-    lappend lines "The core is drawn in Magic Tcl (layout/core.tcl). It holds the input pair, the sixteen\
-            cascode units and the common-centroid unit-resistor array." ""
-    lappend lines [figureLine $facts core-layout.png "The drawn core" "`make layout-plot`"] ""
+    return $lines
+}
+
+proc pageDrawn {facts} {
+    set drawn [dict get $facts drawnCells]
+    set schematic [dict get $facts netlists schematic]
+    set lines [list "## Drawn cells" ""]
+    set names [lmap cell [dict get $drawn cells] {dict get $cell name}]
+    lappend lines "[join $names {, }] are drawn in Magic Tcl, one script a cell (layout/CELL.tcl), and\
+            each is signed off in a configuration of its own (signoff/CELL.toml) with DRC, LVS, its LEF\
+            abstract and its locked row on the extracted cell and core."
+    if {[llength $schematic]} {
+        lappend lines "[join $schematic {, }] [expr {[llength $schematic] > 1 ? "stay" : "stays"}] schematic."
+    }
+    lappend lines "The coils, the top level's MIM capacitors (DC blocks, tank and Rpar decoupling) and the\
+            routes between the cells are not drawn and stay the estimates of spice/caustab.sp and\
+            spice/coils.sp. An integrator places each cell from its LEF (build/lef/CELL.lef, written by\
+            `make layout`) and the whole LNA from the symbol xschem/caustab.sym." ""
+    set rows {}
+    set cellMim 0.0
+    foreach cell [dict get $drawn cells] {
+        set name [dict get $cell name]
+        set cellMim [expr {$cellMim + [dict get $cell mim]}]
+        lappend rows [list $name [format %.0f [dict get $cell area]] [format %.0f [dict get $cell mim]] \
+                [format %.0f [dict get $cell wiring]] "`signoff run signoff/$name.toml` (SIGNOFF [dict get $cell verdict])"]
+    }
+    lappend lines [table {cell "area (um2)" "MIM in the cell (um2)" "extracted wiring (fF)" run} $rows] ""
+    set topMim [dict get $drawn topMim]
+    lappend lines "The drawn cells hold [format %.0f $cellMim] um2 of MIM and the top level\
+            [format %.0f $topMim] um2, [format %.0f [expr {$cellMim + $topMim}]] um2 in all, counted\
+            from the extracted netlists and spice/caustab.sp. No MIM device is larger than the kit's\
+            5625 um2." ""
+    foreach name $names {
+        lappend lines [figureLine $facts $name-layout.png "The drawn $name" "`make layout-plot`"] ""
+    }
     return $lines
 }
 
@@ -942,6 +1031,7 @@ proc main {arguments} {
     dict set facts cornerList $cornerList
     dict set facts cornerNames $cornerNames
     dict set facts netlists [netlistSource $config]
+    dict set facts drawnCells [drawnCells [dict get $facts netlists drawn] spice/caustab.sp]
     dict set facts records $records
     dict set facts folder [file tail $doc]
     dict set facts plots [file join $out plots]
@@ -1010,7 +1100,7 @@ proc main {arguments} {
     # PAGE
     set lines {}
     foreach step {pageOpening pageConditions pageResults pageSpread pageCurves pageSheet pageLinearity
-            pageModel pageTransients pageRuns} {
+            pageModel pageTransients pageDrawn pageRuns} {
         lappend lines {*}[$step $facts]
     }
     set markdown [file join $out datasheet.md]
