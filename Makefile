@@ -41,9 +41,12 @@ typ: netlist layout
 	@case "$(MODE)" in hi|lo) ;; *) echo "MODE must be hi or lo" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --at temp=27 --at vdd=1.2 --samples 0 -j $(CORES) --out build/typ > build/typ.log 2>&1 || { cat build/typ.log; exit 1; }
 	@echo "caustab at tt, 27 C, 1.2 V, $(MODE) range (signoff sim)"
-	@echo "Netlists of every row: extracted from the layout: $$(awk '/^\[\[cell\]\]/ {name = ""} /^name *=/ {name = $$3} /^layout *=/ && $$3 != "\"\"" {gsub(/"/, "", name); printf "%s ", name}' $(CONFIG))"
-	@grep -o 'Schematic of [^;]*' build/typ.log | sed 's/^/Netlists of every row: /; s/$$/ from their schematics/' || echo "Netlists of every row: no cell from its schematic"
-	@echo "Netlists of every row: the coils, the top level's MIM capacitors and the routes between the cells are the estimates of spice/caustab.sp and spice/coils.sp"
+	@echo "Every row runs on these netlists."
+	@echo "- extracted from their layouts: $$(awk '/^\[\[cell\]\]/ {name = ""} /^name *=/ {name = $$3} /^layout *=/ && $$3 != "\"\"" {gsub(/"/, "", name); printf "%s ", name}' $(CONFIG) | sed 's/ $$//; s/ /, /g')"
+	@if grep -q 'Schematic of' build/typ.log; then grep -o 'Schematic of [^;]*' build/typ.log | sed 's/^Schematic of/- from their schematics:/'; \
+	 else echo "- from their schematics: no cell"; fi
+	@echo "- estimates in spice/caustab.sp and spice/coils.sp: the coils, the top level's MIM capacitors and the routes between the cells"
+	@echo
 	@head -2 build/typ/spec/table.md
 	@if [ "$(MODE)" = hi ]; then grep -v -e 'low range' -e 'low-range gain, recorded' build/typ/spec/table.md | tail -n +3; \
 	 else grep -e 'low' -e 'power' -e 'ramp' -e 'ripple' build/typ/spec/table.md; fi
@@ -212,6 +215,7 @@ pending:
 test: netlist
 	$(MAKE) --no-print-directory tcltest
 	$(MAKE) --no-print-directory model-test
+	$(MAKE) --no-print-directory pex
 	$(MAKE) --no-print-directory layout-rules
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

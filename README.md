@@ -16,9 +16,11 @@ follower, so that a MODE edge, which connects one mode line and grounds
 the other, takes no charge from the cascodes' bias, and the bias settles
 within 0.44 us at every corner, supply and temperature.
 
-The core (the pair, the sixteen cascode units and the unit-resistor array)
-is drawn in Magic Tcl and simulated after extraction. The bias cells, the
-trim, the MIM capacitors and the coils stay schematic.
+The core (the pair, the sixteen cascode units and the unit-resistor
+array), the two bias cells and the trim are drawn in Magic Tcl and
+simulated after extraction. The coils, the top level's MIM capacitors and
+the routes between the cells stay as estimates in spice/caustab.sp and
+spice/coils.sp.
 
 ```
              VDD ──────────┬──────────────┬───────────────── VDD
@@ -173,14 +175,38 @@ model bench writes at each corner (bench/model.tcl, run by signoff as the
 bench model); a missing or garbled file stops the model with a message.
 `make model-test` checks known answers in Icarus.
 
+## Drawn cells and views
+
+Each drawn cell has a Magic Tcl script of its own (layout/CELL.tcl) that
+takes the device sizes from the cell's schematic netlist, so that a size
+changed in the schematic redraws without rework. Each is signed off in a
+configuration of its own with DRC, LVS, its LEF abstract and one locked
+row, judged on the extracted cell together with the extracted core. The
+cells that such a configuration does not draw enter its decks as
+schematics.
+
+| cell | configuration | locked row | matching |
+|---|---|---|---|
+| core | signoff/core.toml | high-range gain at least 17 dB | input pair in common-centroid segments, cascode units following the pair, the load's unit-resistor array with dummies |
+| bias_gm | signoff/bias_gm.toml | start-up settling within 20 us | unit and K devices interdigitated with end dummies, the 55 rppd units of the degeneration in one array inside a ring of dummies, the mirror devices in halves with M1 and M2 cross-coupled |
+| bias_dist | signoff/bias_dist.toml | high-range gain at least 17 dB | the input-gate replica's two rows with dummies, the follower pair with its replica between them, the five current sinks in one row |
+| tank_trim | signoff/tank_trim.toml | step 9 plus or minus 1.5 dB, and our own row on the difference of the output susceptance between the ranges at tt | two mirror-image halves |
+
+The areas and MIM areas are in the datasheet's section Drawn cells. An
+integrator places each cell from its LEF abstract (build/lef/CELL.lef,
+written by `make layout` and judged by signoff's lef check) and puts the
+whole LNA into a receiver's schematic from xschem/caustab.sym, whose pins
+follow the .subckt line of spice/caustab.sp (tests/symbol.test netlists an
+instance of it and checks that order).
+
 ## Getting started
 
     make typ MODE=hi
     make test
 
-`make typ` netlists the schematics, draws the core and runs every bench at
-tt, 27 C and 1.2 V, then prints the rows of the chosen range with signoff's verdict on
-each. `make test` runs the tcltest suites and our own layout-rule script, then
+`make typ` netlists the schematics, draws the cells and runs every bench at
+tt, 27 C and 1.2 V, then prints which netlist every row runs on and the
+rows of the chosen range with signoff's verdict on each. `make test` runs the tcltest suites and our own layout-rule script, then
 `signoff run` on each configuration in signoff/, then prints
 signoff/pending. On 8 cores the whole of it took 9 minutes 39 seconds
 (`bash .ci/run` on a clean clone of f2d6b3c with an empty HOME,
@@ -196,10 +222,10 @@ and the times in brackets are those runs'.
 | command | what it does |
 |---|---|
 | `make loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load for a 3.0 nH coil of Q 11 tuned to 2.44 GHz with a 90 ohm differential load, from the kit's rppd unit: the unit, the shunt and series resistors, the tank capacitance, the load at 0.8, 1.0 and 1.2 of the unit, and the plain shunt of the same load beside it (under a second) |
-| `make typ MODE=hi` | netlists the schematics, draws the core, then runs every bench at tt, 27 C and 1.2 V on the extracted core and prints the high range's rows with signoff's verdict on each (4 minutes 22 seconds) |
-| `make typ MODE=lo` | the same, with the low range's rows (4 minutes 21 seconds) |
+| `make typ MODE=hi` | netlists the schematics, draws the cells, then runs every bench at tt, 27 C and 1.2 V on the extracted cells and prints the netlists and the high range's rows with signoff's verdict on each (TIME_TYPHI) |
+| `make typ MODE=lo` | the same, with the low range's rows (TIME_TYPLO) |
 | `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with the core's schematic beside it, into runs/corners.md (11 minutes 52 seconds; the record came out unchanged) |
-| `make layout pex` | draws the core from layout/core.tcl in Magic into build/gds/core.gds and extracts it with its capacitance into build/extracted/core.spice (5 seconds) |
+| `make layout pex` | draws the core, bias_gm, bias_dist and tank_trim from layout/CELL.tcl in Magic into build/gds/CELL.gds with each cell's LEF abstract in build/lef/, extracts each with its capacitance into build/extracted/CELL.spice through its own configuration, and fails, naming the net, when a net that a bench names is missing from an extracted netlist (TIME_PEX) |
 | `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (30 seconds) |
 | `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md, then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` and the datasheet's curve runs (6 minutes 23 seconds, with the `signoff run` of CI in place) |
 
@@ -210,15 +236,15 @@ and the times in brackets are those runs'.
 | `netlist` | xschem netlists of the leaf cells into build/xschem |
 | `loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load (RU in ohms or `rppd_unit`) |
 | `typ MODE=hi` or `MODE=lo` | every bench at tt, 27 C, 1.2 V, with the rows of that range |
-| `layout` | draws the core from layout/core.tcl in Magic into build/gds/core.gds |
-| `pex` | extracts the drawn core with its capacitance into build/extracted/core.spice |
-| `layout-plot` | a picture of the drawn core, build/plots/core-layout.png |
+| `layout` | draws each cell that has a script, layout/CELL.tcl, in Magic into build/gds/CELL.gds and its LEF abstract build/lef/CELL.lef; `layout-CELL` draws one |
+| `pex` | extracts each drawn cell with its capacitance into build/extracted/CELL.spice, then checks that every net a bench deck names inside a drawn cell is in its extracted netlist (tools/netcheck.tcl) |
+| `layout-plot` | a picture of each drawn cell, build/plots/CELL-layout.png |
 | `bias` | the bias cells alone on the core's leaf cells, with CORNER_LIBS, TEMP and BIAS_PARAMS set by hand |
 | `tcltest` | the tcltest suites in tests/: loadcalc, the measurement procedures, the record tables, the datasheet's generator, the README's results against the datasheet's, and the layout-rule script |
 | `model-test` | known answers of the real-number model in Icarus (tests/model.tcl) |
 | `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
-| `test` | tcltest, model-test, layout-rules, signoff and the pending list, as CI runs it |
+| `test` | tcltest, model-test, pex with its net check, layout-rules, signoff and the pending list, as CI runs it |
 | `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (12 minutes on 8 cores) |
 | `model` | the model, two-tone and noise benches at each corner's own point, into runs/model.md |
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
