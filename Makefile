@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/caustab.toml
-BENCHES := ac noise iip3 power stability startup
+BENCHES := ac noise iip3 iip3_lo power stability startup
 CORES ?= $(shell nproc)
 space := $(subst ,, )
 

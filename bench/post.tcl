@@ -25,7 +25,9 @@ if {[catch {
         }
         iip3 {
             emit [measure::iip3 [data tones.dat] 2.440e9 2.450e9 -40 20n 120n]
-            set low [measure::iip3 [data tones_lo.dat] 2.440e9 2.450e9 -30 20n 120n]
+        }
+        iip3_lo {
+            set low [measure::iip3 [data tones.dat] 2.440e9 2.450e9 -30 20n 120n]
             emit [dict create iip3_lo_dbm [dict get $low iip3_dbm]]
         }
         stability {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Every bench at every corner, supply and temperature, with signoff sim, as a
-# markdown record; the typical corner with the core's schematic and with the
-# drawn core side by side.
+# markdown record; the typical corner with the schematics and with the drawn
+# cells side by side.
 #
 #   tclsh tools/corners.tcl CONFIG OUT JOBS > runs/corners.md
 
@@ -10,7 +10,7 @@ if {[llength $argv] != 3 || ![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "usage: tclsh tools/corners.tcl CONFIG OUT JOBS"
     exit 2
 }
-set benches {ac noise iip3 power stability startup mode follower}
+set benches {ac noise iip3 iip3_lo power stability startup mode follower}
 set sweep {--at temp=-40,27,85 --at vdd=1.08,1.2,1.32}
 
 source [file join [file dirname [info script]] sim.tcl]
@@ -70,14 +70,14 @@ puts "`[join $extra]`\n"
 puts "Every row met: [expr {$verdict(extra) eq "met" ? "yes" : "no"}].\n"
 puts [string trim [readFile $out/sweep/spec/table.md]]
 
-puts "\n## Typical corner, schematic and drawn core\n"
-puts "The top level is tuned for the core as drawn, so the schematic core runs"
-puts "detuned here; the difference is the layout's cost at this tuning.\n"
+puts "\n## Typical corner, schematics and drawn cells\n"
+puts "The top level is tuned for the cells as drawn, so the schematics run"
+puts "detuned here; the difference is the layouts' cost at this tuning.\n"
 puts "`[join $schematic]`\n"
 puts "`[join $current]`\n"
 set before [typical $out/tt_schematic]
 set after [typical $out/tt]
-puts "| row | schematic core | drawn core | difference | unit |"
+puts "| row | schematics | drawn cells | difference | unit |"
 puts "|---|---|---|---|---|"
 dict for {row entry} $before {
     lassign $entry value unit
