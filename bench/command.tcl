@@ -119,7 +119,9 @@ proc staircase {levels frequency settlePeriods windowPeriods start} {
 # The large-signal deck around a staircase. SOURCES drive emfp and emfn from
 # v(single). It writes vin and vout to NAME.dat, and the voltage of every
 # node in NODES to NAME_nodes.dat on the same grid. Trapezoidal at 8 ps with
-# reltol 1e-4 reads single-tone gains within 0.02 dB of 4 ps with 1e-5.
+# reltol 1e-4 reads single-tone gains within 0.02 dB of 4 ps with 1e-5. KLU
+# is faster than SPARSE on the drawn cells; it is kept out of the noise
+# decks, which it breaks.
 proc toneDeck {name title envelope sources modeLevel step stop {nodes {}}} {
     set probes [lmap node $nodes {string cat "v(" $node ")"}]
     set saves [join [list v(inp) v(inn) v(outp) v(outn) {*}$probes]]
@@ -131,6 +133,7 @@ XLNA vdd 0 modein emfp emfn inp inn outp outn lna_fixture
 
 .save $saves
 .option reltol=1e-4 vntol=1e-9
+.options klu
 
 .control
 [join $::options \n]

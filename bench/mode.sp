@@ -19,6 +19,9 @@ XMODE vdd 0 modein 0 0 inp inn outp outn lna_fixture
 .save v(modein) i(VDD) v(xmode.xlna.xdut.vcas) v(xmode.xlna.xdut.vcon)
 + v(xmode.xlna.xdut.vstr)
 
+* KLU settles to the same 1e-6 us as SPARSE in two thirds of the time.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

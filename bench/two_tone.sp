@@ -11,7 +11,10 @@ XLNA vdd 0 modein emfp emfn inp inn outp outn lna_fixture
 
 * Trapezoidal at 4 ps reads within 0.002 dB of a 1 ps run. Gear at 4 ps
 * damps the tones unevenly and reads 0.15 dB low, so it is not used here.
+* KLU takes the same timepoints as SPARSE on the drawn cells' thousand
+* devices and reads the same IIP3 to 1e-5 dB in 70% of the time.
 .option reltol=1e-5 vntol=1e-9
+.options klu
 
 .control
 set num_threads=1

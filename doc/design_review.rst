@@ -14,8 +14,11 @@ was reviewed against the requirements before it landed, which added F1.
 A second review of the drawn core added V10 and V11, which the linearity
 record and the process Monte Carlo cover, and our own runs of the
 follower's loop and of the MODE settling at every supply and temperature
-added V12 and V13. Rows marked "not changed" added a bench or a row and
-left the circuit as it was.
+added V12 and V13, and the review of the landed model added V14. The plan
+beyond the specification was reviewed before the bias cells and the trim
+were drawn, which added P3 to P6, and a review of the datasheet added V15
+to V19. Rows marked "not changed" added a bench or a row and left the
+circuit as it was.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +320,109 @@ left the circuit as it was.
        corner, like the gain rows, so CI holds the worst crossing.
      - project row mode_settle at 45 points; the note on MODE settling at
        the crossings of supply and temperature; runs/corners.md
+   * - V14
+     - An earlier entry here said that the single-tone gain rises by up to
+       0.3 dB before it compresses, while the model record showed the high range
+       1.41 dB up at -6 dBm and the low range 1.00 dB up at -4 dBm at
+       ff_cold_slowpass.
+     - minor
+     - Not changed. The entry was corrected, and the expansion is stated
+       per corner for the model and the transistors.
+     - runs/linearity.md, section Compression point, IIP3 and expansion;
+       the datasheet's section Linearity
+   * - P3
+     - Magic keeps only labelled nets and renumbers devices. The fixture
+       sets twelve inner nets of bias_gm and bias_dist, the start-up deck
+       reads xbgm.ps and the follower's loop bench edited the line of
+       XM27. Renamed, those nets stop every ac run with a nodeset error,
+       and a missing node with a plain value is dropped with a warning
+       alone.
+     - serious
+     - Every net that a bench deck names inside a drawn cell is labelled
+       on drawn metal, and `make pex` fails, naming the net and the deck,
+       when one is missing from an extracted netlist (tools/netcheck.tcl).
+       The follower's bench opens the loop at the labelled net vpass and
+       moves the gate of every PMOS finger on it.
+     - make pex in make test, with its own cases in tests/netcheck.test;
+       the benches at every corner
+   * - P4
+     - A configuration that lists only bias_dist takes the schematic core,
+       whose gain is 16.77 dB at tt, so the locked 17 dB row would fail at
+       two of its three corners.
+     - serious
+     - Each new configuration (signoff/bias_gm.toml, bias_dist.toml,
+       tank_trim.toml) lists its cell and the drawn core with the core's
+       leaf cells, and its decks include the netlists of the cells that
+       stay schematic in it.
+     - the new configurations' locked rows, judged on the layout
+   * - P5
+     - bias_dist's C2, C3, C4 and C6 were 80 um squares (6400 um2), over
+       the kit's 5625 um2 a MIM device (MIM.g).
+     - serious
+     - Each is two 80 um by 40 um devices in the schematic and the layout.
+       The cell holds 28,525 um2 of MIM in ten devices, the largest
+       3200 um2.
+     - DRC of bias_dist in signoff/bias_dist.toml
+   * - P6
+     - The step cannot see a fault in the trim. With the trim MIM shrunk
+       or doubled the step stays 8.42 to 8.74 dB, while the low range's
+       output susceptance moves by about 0.7 mS at tt.
+     - minor
+     - A project row in tank_trim's configuration bounds the difference
+       of the output susceptance between the ranges at tt to 0.3 mS, about
+       20 fF across the output.
+     - project row bout_step (0.062 mS at tt on the drawn trim); the
+       planted fault that doubles the trim MIM, which passes DRC and LVS
+       and moves the step by 0.2 dB, fails that row at 0.72 mS
+   * - V15
+     - At ff_cold_slowpass, -40 C and 1.08 V the gain was 17.35 dB and the
+       least of 30 mismatch samples 17.04 dB, 0.045 dB above the row, with
+       a sigma of 0.134 dB, so a part three sigma down reads about
+       16.95 dB.
+     - serious
+     - The raise of the floor is the later gain-law work. In this issue
+       the drawn cells were not let lower it. The bias cells moved the
+       gain at that point by under 0.001 dB. The drawn trim's wiring adds
+       capacitance to the high range and cost 0.007 dB there, so the tank
+       MIM was reduced by the same 3.7 fF (the note on retuning the tank
+       for the drawn trim), and the point reads V15_GAIN dB with every cell
+       extracted.
+     - gain row at every corner point; gain_samples_lowest row
+       (V15_LOWEST dB least of 30 samples); runs/mismatch.md
+   * - V16
+     - The low range's noise figure and IIP3 were in no table, and no
+       bench measured the low range's IIP3.
+     - minor
+     - Two project rows with no limit: nf_lo from the noise bench at every
+       corner, supply and temperature, and iip3_lo from a two-tone bench
+       of its own with -30 dBm tones at the corners' own points. A first
+       form ran the low range after the high range in one deck and read
+       up to 9 dB low at ss_cold; the range is now set from the start.
+     - rows nf_lo (V16_NF dB) and iip3_lo (V16_IIP3 dBm) in run A and
+       the datasheet's table
+   * - V17
+     - B1's entry said that nothing in the kit can tell how far silicon
+       moves the threshold difference between bias_gm's unit and K
+       devices, while the kit's statistical libraries move it through the
+       NMOS ctl and dphibo.
+     - minor
+     - B1 corrected and pointed at the process Monte Carlo.
+     - runs/process-mc.md (make process-mc)
+   * - V18
+     - `make typ` printed "schematic" in its header while its figures came
+       from the extracted core.
+     - minor
+     - `make typ` prints the netlists that every row runs on: the cells
+       extracted from their layouts, any cell from its schematic, and the
+       estimates of the top level.
+     - make typ MODE=hi and MODE=lo
+   * - V19
+     - The leaf schematics joined their devices by net labels alone, so a
+       reader saw no mirror, loop or stack.
+     - minor
+     - bias_gm, bias_dist and tank_trim are redrawn with wires in the
+       circuit's own arrangement, labels only at ports and where a run
+       crosses the sheet. Each netlist, with its lines sorted, equals the
+       one before the redraw apart from the changes made for the layout
+       (R4 and R5 as 23 series units, and P5).
+     - LVS of each cell against its layout in its own configuration

@@ -268,10 +268,14 @@ proc draw {} {
     tap pg 1.7 3.3
 
     # DEGENERATION ARRAY
-    # One row of 55 units (R4 chain, the mirror units, R5 chain) in a ring
-    # of dummies. The chains run as serpentines with their vdd ends next to
-    # the mirror units.
-    set unit [generate rppd [expr {$ax + $uhx}] [expr {$ay + $uhy}] $uhx $uhy w $rw l $rl bar 0]
+    # One row of 55 units (R4 chain, the mirror units, R5 chain) with a
+    # dummy at each end. Every unit sees the same open space above and
+    # below, so rows of dummies there would match nothing better, and each
+    # would be one more resistor in every simulation of the extracted cell.
+    # The chains run as serpentines with their vdd ends next to the mirror
+    # units.
+    set y [expr {$ay + 3 * $uhy}]
+    set unit [generate rppd [expr {$ax + $uhx}] $y $uhx $uhy w $rw l $rl bar 0]
 
     # Magic writes rppd without its EXTBlock, so the unit carries the marker
     # as a mask hint, 0.18 um outside its poly.
@@ -284,15 +288,11 @@ proc draw {} {
     set tx [expr {$rw / 2 - 0.07}]
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$ax + $uhx + 2 * $uhx * $c}]
-        for {set r 0} {$r < 3} {incr r} {
-            set y [expr {$ay + $uhy + 2 * $uhy * $r}]
-            if {$c + $r > 0} {place $unit [expr {$x - $uhx}] [expr {$y - $uhy}]}
-            if {$r != 1 || $c == 0 || $c == $columns - 1} {
-                rect m1 [expr {$x - $uhx - 0.08}] [expr {$y - $uhy - 0.08}] [expr {$x + $uhx + 0.08}] [expr {$y + $uhy + 0.08}]
-            }
+        if {$c > 0} {place $unit [expr {$x - $uhx}] [expr {$y - $uhy}]}
+        if {$c == 0 || $c == $columns - 1} {
+            rect m1 [expr {$x - $uhx - 0.08}] [expr {$y - $uhy - 0.08}] [expr {$x + $uhx + 0.08}] [expr {$y + $uhy + 0.08}]
         }
     }
-    set y [expr {$ay + 3 * $uhy}]
     set high [list [expr {$y + $rl / 2 + 0.055}] [expr {$y + $rl / 2 + 0.425}]]
     set low [list [expr {$y - $rl / 2 - 0.425}] [expr {$y - $rl / 2 - 0.055}]]
     for {set k 0} {$k < 55} {incr k} {
