@@ -188,7 +188,7 @@ schematics.
 | cell | configuration | locked row | matching |
 |---|---|---|---|
 | core | signoff/core.toml | high-range gain at least 17 dB | input pair in common-centroid segments, cascode units following the pair, the load's unit-resistor array with dummies |
-| bias_gm | signoff/bias_gm.toml | start-up settling within 20 us | unit and K devices interdigitated with end dummies, the 55 rppd units of the degeneration in one array inside a ring of dummies, the mirror devices in halves with M1 and M2 cross-coupled |
+| bias_gm | signoff/bias_gm.toml | start-up settling within 20 us | unit and K devices interdigitated with end dummies, the 55 rppd units of the degeneration in one row with a dummy at each end, the mirror devices in halves with M1 and M2 cross-coupled |
 | bias_dist | signoff/bias_dist.toml | high-range gain at least 17 dB | the input-gate replica's two rows with dummies, the follower pair with its replica between them, the five current sinks in one row |
 | tank_trim | signoff/tank_trim.toml | step 9 plus or minus 1.5 dB, and our own row on the difference of the output susceptance between the ranges at tt | two mirror-image halves |
 
