@@ -385,10 +385,16 @@ circuit as it was.
        gain at that point by under 0.001 dB. The drawn trim's wiring adds
        capacitance to the high range and cost 0.007 dB there, so the tank
        MIM was reduced by the same 3.7 fF (the note on retuning the tank
-       for the drawn trim), and the point reads V15_GAIN dB with every cell
-       extracted.
-     - gain row at every corner point; gain_samples_lowest row
-       (V15_LOWEST dB least of 30 samples); runs/mismatch.md
+       for the drawn trim), and the point reads 17.353 dB with every cell
+       extracted. The mismatch rows, with one draw a finger of the drawn
+       cells, missed: sigma 0.158 dB at tt and 16.997 dB least of 30
+       samples at that point. The spread comes from bias_dist's replica
+       and bias_gm's unit and K devices, and three recorded attempts to
+       shrink it cost more than the 10 mW or moved the loop's law (the
+       note on part-to-part gain with the bias cells drawn). Both rows are
+       pending until the gain-law work.
+     - gain row at every corner point (17.353 dB least); gain_sigma and
+       gain_samples_lowest rows, pending; runs/mismatch.md
    * - V16
      - The low range's noise figure and IIP3 were in no table, and no
        bench measured the low range's IIP3.
@@ -398,7 +404,8 @@ circuit as it was.
        of its own with -30 dBm tones at the corners' own points. A first
        form ran the low range after the high range in one deck and read
        up to 9 dB low at ss_cold; the range is now set from the start.
-     - rows nf_lo (V16_NF dB) and iip3_lo (V16_IIP3 dBm) in run A and
+     - rows nf_lo (3.89 to 5.19 dB) and iip3_lo (-3.84 to -1.31 dBm,
+       -2.81 dBm at tt) in run A and
        the datasheet's table
    * - V17
      - B1's entry said that nothing in the kit can tell how far silicon

@@ -751,14 +751,20 @@ proc pageResults {facts} {
     set netlists [dict get $facts netlists]
     set extracted [extracted $facts]
     set lines [list "## Results" ""]
-    if {[llength [dict get $netlists drawn]]} {
+    set labels [join [lmap label [dict get $facts labels] {format `%s` $label}] { or }]
+    if {[llength [dict get $netlists drawn]] && [llength [dict get $netlists schematic]]} {
         lappend lines "Each transistor row runs with the [join [dict get $netlists drawn] {, }] extracted\
                 from its layout (its layout key in $config), [join [dict get $netlists inside] {, }]\
                 included, while [join [dict get $netlists schematic] {, }], the top level, the coils\
                 and the bench fixture stay schematics. signoff's values.csv labels every row\
-                [join [lmap label [dict get $facts labels] {format `%s` $label}] { or }] in its\
-                netlist column because some cells stay schematic. The model row compares the\
-                real-number model with the same circuit."
+                $labels in its netlist column because some cells stay schematic. The model row\
+                compares the real-number model with the same circuit."
+    } elseif {[llength [dict get $netlists drawn]]} {
+        lappend lines "Each transistor row runs with every cell of $config extracted from its layout\
+                ([join [dict get $netlists drawn] {, }], with [join [dict get $netlists inside] {, }]\
+                inside the core), while the top level's coils, MIM capacitors and routes and the\
+                bench fixture are SPICE. signoff's values.csv labels every row $labels in its netlist\
+                column. The model row compares the real-number model with the same circuit."
     } else {
         lappend lines "No cell of $config has a layout, so every transistor row runs on schematics."
     }
