@@ -405,8 +405,7 @@ circuit as it was.
        form ran the low range after the high range in one deck and read
        up to 9 dB low at ss_cold; the range is now set from the start.
      - rows nf_lo (3.89 to 5.19 dB) and iip3_lo (-3.84 to -1.31 dBm,
-       -2.81 dBm at tt) in run A and
-       the datasheet's table
+       -2.81 dBm at tt) in run A and the datasheet's table
    * - V17
      - B1's entry said that nothing in the kit can tell how far silicon
        moves the threshold difference between bias_gm's unit and K

@@ -590,6 +590,9 @@ proc recordSource {path} {
     if {[string match *--schematic* $text] || [regexp -nocase {schematic core} $text]} {
         return "schematic core"
     }
+    if {[regexp -nocase {extracted cells|drawn cells extracted|drawn and extracted} $text]} {
+        return "extracted cells"
+    }
     if {[regexp -nocase {extracted} $text]} {
         return "extracted core"
     }

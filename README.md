@@ -39,19 +39,27 @@ spice/coils.sp.
 
 ## Results
 
-Every figure comes from the drawn core, extracted with its capacitance
-only, with the bias cells, the trim and the top level as schematics, except
-where the source column says model. The rows of run A are the datasheet's
-table (doc/datasheet.md, section Results), copied here as they stand; run A
-is `signoff run signoff/caustab.toml` of 2026-12-25, whose verdict was
-SIGNOFF PASS, and `make datasheet` read it. Least and greatest are over
-every corner, supply, temperature and sample at which a row runs: the five
-corners, and every combination of -40, 27 and 85 C with 1.08, 1.2 and
-1.32 V where the row has them. Typical is tt, 27 C and 1.2 V. The margin
-is the distance from the worst value to a binding limit. The last rows
-come from the recorded runs that they name. `make corners` gave the same
-figures as run A for every row that it runs, which is all but the model's
-(runs/corners.md).
+Every figure comes from the drawn cells (the core, bias_gm, bias_dist and
+tank_trim), each extracted with its capacitance only, with the coils, the
+top level's MIM capacitors and the routes between the cells as the
+estimates of spice/caustab.sp and spice/coils.sp, except where the source
+column says model. The rows of run A are the datasheet's table
+(doc/datasheet.md, section Results), copied here as they stand; run A is
+`signoff run signoff/caustab.toml` of 2026-12-25, and `make datasheet` read
+it. Its verdict was SIGNOFF FAIL, because it missed the two part-to-part
+rows gain_sigma and gain_samples_lowest, which were put in signoff/pending
+after it with the three attempts of the note on part-to-part gain with the
+bias cells drawn; with them listed, the same figures give SIGNOFF OPEN.
+Least and greatest are over every corner, supply, temperature and sample
+at which a row runs: the five corners, and every combination of -40, 27
+and 85 C with 1.08, 1.2 and 1.32 V where the row has them. Typical is tt,
+27 C and 1.2 V. The margin is the distance from the worst value to a
+binding limit. The last rows come from the recorded runs that they name.
+runs/linearity.md and runs/mode-change.md are of the design before the
+bias cells and the trim were drawn, with the core alone extracted, and
+were not remade; their source column says so.
+`make corners` gave the same figures as run A for every row that it runs,
+which is all but the model's (runs/corners.md).
 
 | figure | least | typical | greatest | unit | limit | margin | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -79,24 +87,30 @@ figures as run A for every row that it runs, which is all but the model's
 | phase margin of the follower loop that drives the cascode line, worse range | 86.89 | 94.12 | 94.12 | deg | at least 60 deg | 26.89 | extracted core | A |
 | sigma of the high-range gain over 30 mismatch samples, so three sigma at most 0.45 dB | 0.134 | 0.134 | 0.134 | dB | at most 0.15 dB | 0.01599 | extracted core | A |
 | high-range gain in every one of 30 mismatch samples at the lowest-gain point | 17.04 |  | 17.76 | dB | at least 17 dB | 0.04474 | extracted core | A |
-| least Rollett K from 0.1 to 10 GHz, high range, at every supply and temperature of every corner | 14.09 | 18.19 | 24.62 |  | at least 1 | 13.09 | extracted core | runs/corners.md, `make corners` |
-| least Rollett K from 0.1 to 10 GHz, low range, at every supply and temperature of every corner | 76.79 | 84.59 | 93.91 |  | at least 1 | 75.79 | extracted core | runs/corners.md, `make corners` |
-| least common-mode Rollett K, worse range, at every supply and temperature of every corner | 11.52 | 15.18 | 21.68 |  | at least 1 | 10.52 | extracted core | runs/corners.md, `make corners` |
+| least Rollett K from 0.1 to 10 GHz, high range, at every supply and temperature of every corner | 14.08 | 18.19 | 24.63 |  | at least 1 | 13.08 | extracted cells | runs/corners.md, `make corners` |
+| least Rollett K from 0.1 to 10 GHz, low range, at every supply and temperature of every corner | 76.78 | 84.61 | 93.96 |  | at least 1 | 75.78 | extracted cells | runs/corners.md, `make corners` |
+| least common-mode Rollett K, worse range, at every supply and temperature of every corner | 11.53 | 15.22 | 21.77 |  | at least 1 | 10.53 | extracted cells | runs/corners.md, `make corners` |
 | time from a MODE edge until a -30 dBm tone's output is within 0.1 dB of its final amplitude, worse direction, at tt and ss_cold | 0.2 | 0.2 | 0.295 | us | none, recorded |  | extracted core | runs/mode-change.md, `make mode-change` |
 | largest input inside the kit's 1.6 V device ratings, high range, at the five corners' own points | -11.4 | -8.5 | -5.3 | dBm | none, stated as the maximum input |  | extracted core | runs/linearity.md, `make linearity` |
 | largest input inside the kit's 1.6 V device ratings, low range, at the five corners' own points | -3.9 | 3.2 | more than 4 | dBm | none, stated as the maximum input |  | extracted core | runs/linearity.md, `make linearity` |
 | input 1 dB compression point of the model, high range, at tt, ss_cold and ff_hot_lowv | -5.1 | -3.87 | -3.87 | dBm | none, recorded |  | model | runs/linearity.md, `make linearity` |
-| high-range gain over 500 samples of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature | 17.29 |  | 18.35 | dB | none, recorded (the gain rows hold at least 17 dB at the corners) |  | extracted core | runs/process-mc.md, `make process-mc` |
-| sigma of the high-range gain over the same 500 samples | 0.184 |  | 0.184 | dB | none, recorded |  | extracted core | runs/process-mc.md, `make process-mc` |
+| high-range gain over 500 samples of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature | 17.29 |  | 18.35 | dB | none, recorded (the gain rows hold at least 17 dB at the corners) |  | extracted cells | runs/process-mc.md, `make process-mc` |
+| sigma of the high-range gain over the same 500 samples | 0.184 |  | 0.184 | dB | none, recorded |  | extracted cells | runs/process-mc.md, `make process-mc` |
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.484 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 | high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.366 | 2.366 | 2.366 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
 
 The thin margins are stated as they are (run A). The high-range gain is
 17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against the
-specification's 17 dB, 0.35 dB to spare, and the least of 30 mismatch
-samples at that point is 17.04 dB, 0.04 dB to spare. The supply power is
-9.53 mW at 1.2 V against 10 mW. The bias settling after a MODE edge, our
-own row, is 0.434 us against 0.5 us at ss_cold, 85 C and 1.08 V.
+specification's 17 dB, 0.35 dB to spare. Two of our own rows are missed:
+over 30 mismatch samples the gain's sigma is 0.158 dB at tt against
+0.15 dB, and the least sample at the worst point reads 16.997 dB against
+17 dB. Most of that spread comes from bias_dist's input-gate replica and
+bias_gm's unit and K devices, and the three attempts to shrink it either
+took the power over 10 mW or moved the bias loop's law (the note on
+part-to-part gain with the bias cells drawn); both rows wait in
+signoff/pending for the gain-law work that the plan puts next. The supply
+power is 9.53 mW at 1.2 V against 10 mW. The bias settling after a MODE
+edge, our own row, is 0.440 us against 0.5 us at ss_cold, 85 C and 1.08 V.
 
 The process spread is wider than the corners show. Over 500 samples of the
 kit's statistical libraries the high-range gain reads 17.29 to 18.35 dB
@@ -142,18 +156,21 @@ configuration lists only the drawn core and the leaf cells under it, and its ac 
 netlists of the cells that stay schematic, so signoff judges its gain row
 on the extracted core.
 
-With the core as a schematic and the same top level, the typical gain reads
-16.77 dB (runs/corners.md). The top level is tuned for the drawn core, whose
-gate and cascode nodes carry more capacitance, so that schematic figure is
-detuned and not a design point. The note on the core layout's gain takes
-the layout's cost apart net by net.
+With every cell as a schematic and the same top level, the typical gain
+reads 16.77 dB (runs/corners.md, section Typical corner, schematics and
+drawn cells). The top level is tuned for the drawn cells, and the drawn
+core's gate and cascode nodes carry more capacitance, so that schematic
+figure is detuned and not a design point. The note on the core layout's
+gain takes the core's cost apart net by net; the drawn bias cells move the
+gain by under 0.001 dB and the drawn trim by 0.007 dB before the tank's
+retune.
 
-The follower lowered the least common-mode K by 0.035 at its worst point
-(11.517 against 11.552 before, ff_cold_slowpass at 85 C and 1.08 V) and
-by 0.10 at tt (runs/corners.md, against its version before the
-follower). Eleven times the bound of 1 is left, and the row runs at every
-supply and temperature of every corner, so the margin is not taken from
-one point.
+The least common-mode K is 11.53 at its worst point (ff_cold_slowpass at
+85 C and 1.08 V) with every cell drawn (runs/corners.md). The follower had
+lowered it by 0.035 there (11.517 against 11.552 before it, with the bias
+cells as schematics). Ten times the bound of 1 is left, and the row runs at
+every supply and temperature of every corner, so the margin is not taken
+from one point.
 
 With a -30 dBm tone on the extracted core, the output amplitude is within
 0.1 dB of its final value 0.200 us after a MODE edge at tt and 0.295 us at
