@@ -83,8 +83,8 @@ test datasheet-margin-5 {a stretch row has none} -body {
 
 test datasheet-limit-1 {bounds and their unit} -body {
     list [limitText {min 7.5 max 10.5} dB] [limitText {max 3 stretch true} dB] [limitText {min 1} ""] \
-            [limitText {max 99 stretch true} dB]
-} -result {{at least 7.5 dB, at most 10.5 dB} {at most 3 dB (stretch)} {at least 1} {none, recorded}}
+            [limitText {max 99 stretch true} dB] [limitText {stretch true} dBm]
+} -result {{at least 7.5 dB, at most 10.5 dB} {at most 3 dB (stretch)} {at least 1} {none, recorded} {none, recorded}}
 
 # PLACES
 test datasheet-place-1 {corner, temperature, supply and sample} -body {

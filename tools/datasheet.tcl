@@ -178,6 +178,9 @@ proc limitText {row unit} {
             lappend parts [string trim "$words $bound $unit"]
         }
     }
+    if {![llength $parts]} {
+        return "none, recorded"
+    }
     set text [join $parts ", "]
     if {[stretch $row]} {
         append text " (stretch)"
@@ -981,11 +984,14 @@ proc pageDrawn {facts} {
     set schematic [dict get $facts netlists schematic]
     set lines [list "## Drawn cells" ""]
     set names [lmap cell [dict get $drawn cells] {dict get $cell name}]
-    lappend lines "[join $names {, }] are drawn in Magic Tcl, one script a cell (layout/CELL.tcl), and\
+    set listed [expr {[llength $names] > 1 ? "[join [lrange $names 0 end-1] {, }] and [lindex $names end]" : $names}]
+    lappend lines "The cells $listed are drawn in Magic Tcl, one script a cell (layout/CELL.tcl), and\
             each is signed off in a configuration of its own (signoff/CELL.toml) with DRC, LVS, its LEF\
             abstract and its locked row on the extracted cell and core."
     if {[llength $schematic]} {
         lappend lines "[join $schematic {, }] [expr {[llength $schematic] > 1 ? "stay" : "stays"}] schematic."
+    } else {
+        lappend lines "No cell of the LNA stays schematic."
     }
     lappend lines "The coils, the top level's MIM capacitors (DC blocks, tank and Rpar decoupling) and the\
             routes between the cells are not drawn and stay the estimates of spice/caustab.sp and\

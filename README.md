@@ -63,30 +63,32 @@ which is all but the model's (runs/corners.md).
 
 | figure | least | typical | greatest | unit | limit | margin | source | run |
 |---|---|---|---|---|---|---|---|---|
-| high-range gain at 2.44 GHz from the 50 ohm differential source, typical corner | 17.82 | 17.82 | 17.82 | dB | at least 17 dB | 0.8173 | extracted core | A |
-| high-range gain at 2.44 GHz, every corner, supply and temperature | 17.35 | 17.82 | 18 | dB | at least 17 dB | 0.352 | extracted core | A |
-| highest high-range gain, recorded for the spread | 17.35 | 17.82 | 18 | dB | none, recorded |  | extracted core | A |
-| lowest low-range gain, recorded for the spread | 8.898 | 9.306 | 9.473 | dB | none, recorded |  | extracted core | A |
-| highest low-range gain, recorded for the spread | 8.898 | 9.306 | 9.473 | dB | none, recorded |  | extracted core | A |
-| high-range gain minus low-range gain at 2.44 GHz | 8.397 | 8.511 | 8.659 | dB | at least 7.5 dB, at most 10.5 dB | 0.8972 | extracted core | A |
-| noise figure at 2.44 GHz, high range, from .noise | 2.029 | 2.496 | 2.863 | dB | at most 4.5 dB | 1.637 | extracted core | A |
-| noise figure at 2.44 GHz, high range, typical corner | 2.496 | 2.496 | 2.496 | dB | at most 3 dB (stretch) |  | extracted core | A |
-| worst S11 from 2.40 to 2.48 GHz, high range, 50 ohm differential | -22.3 | -21.24 | -16.31 | dB | at most -7 dB | 9.308 | extracted core | A |
-| worst S11 from 2.40 to 2.48 GHz, low range, 50 ohm differential | -22 | -17.89 | -14.24 | dB | at most -7 dB | 7.235 | extracted core | A |
-| two-tone IIP3, tones at 2.440 and 2.450 GHz, high range | -3.9 | -3.301 | -1.924 | dBm | at least -14 dBm | 10.1 | extracted core | A |
-| supply power with bias, from a transient, at 1.2 V | 9.531 | 9.531 | 9.531 | mW | at most 10 mW | 0.4686 | extracted core | A |
-| least Rollett K from 0.1 to 10 GHz, high range | 16.01 | 18.19 | 20.08 |  | at least 1 | 15.01 | extracted core | A |
-| least Rollett K from 0.1 to 10 GHz, low range | 84.11 | 84.59 | 88.65 |  | at least 1 | 83.11 | extracted core | A |
-| time from the end of a 10 us supply ramp until the supply current is within 2% of its final value | 0 | 0 | 1.159 | us | at most 20 us | 18.84 | extracted core | A |
-| supply current at the end of the ramp bench; a bias stuck at zero current draws microamps | 6.869 | 7.943 | 8.763 | mA | at least 1 mA | 5.869 | extracted core | A |
-| gain difference between the two halves at 2.44 GHz, high range, mismatch samples | 0.00142 |  | 0.03758 | dB | at most 0.5 dB | 0.4624 | extracted core | A |
-| largest difference, over both ranges, between the model's gain and the transistors' at 2.44 GHz | 0.02771 | 0.04092 | 0.1882 | dB | at most 0.3 dB | 0.1118 | model against the extracted core | A |
-| least common-mode Rollett K from 0.1 to 10 GHz, worse of the two ranges | 14.26 | 15.18 | 19.61 |  | at least 1 | 13.26 | extracted core | A |
-| peak-to-peak ripple of bias_gm's mirror current over the last 2 us of the start-up run, share of its mean | 0 | 0 | 0 | % | at most 2 % | 2 | extracted core | A |
-| time from a MODE edge until the supply current, vcas and the line switched on stay within 1% of final, worse direction | 0.1179 | 0.2453 | 0.4343 | us | at most 0.5 us | 0.0657 | extracted core | A |
-| phase margin of the follower loop that drives the cascode line, worse range | 86.89 | 94.12 | 94.12 | deg | at least 60 deg | 26.89 | extracted core | A |
-| sigma of the high-range gain over 30 mismatch samples, so three sigma at most 0.45 dB | 0.134 | 0.134 | 0.134 | dB | at most 0.15 dB | 0.01599 | extracted core | A |
-| high-range gain in every one of 30 mismatch samples at the lowest-gain point | 17.04 |  | 17.76 | dB | at least 17 dB | 0.04474 | extracted core | A |
+| high-range gain at 2.44 GHz from the 50 ohm differential source, typical corner | 17.82 | 17.82 | 17.82 | dB | at least 17 dB | 0.8175 | extracted cells | A |
+| high-range gain at 2.44 GHz, every corner, supply and temperature | 17.35 | 17.82 | 18 | dB | at least 17 dB | 0.3527 | extracted cells | A |
+| highest high-range gain, recorded for the spread | 17.35 | 17.82 | 18 | dB | none, recorded |  | extracted cells | A |
+| lowest low-range gain, recorded for the spread | 8.892 | 9.305 | 9.478 | dB | none, recorded |  | extracted cells | A |
+| highest low-range gain, recorded for the spread | 8.892 | 9.305 | 9.478 | dB | none, recorded |  | extracted cells | A |
+| high-range gain minus low-range gain at 2.44 GHz | 8.394 | 8.513 | 8.665 | dB | at least 7.5 dB, at most 10.5 dB | 0.8935 | extracted cells | A |
+| noise figure at 2.44 GHz, high range, from .noise | 2.029 | 2.496 | 2.863 | dB | at most 4.5 dB | 1.637 | extracted cells | A |
+| noise figure at 2.44 GHz, high range, typical corner | 2.496 | 2.496 | 2.496 | dB | at most 3 dB (stretch) |  | extracted cells | A |
+| worst S11 from 2.40 to 2.48 GHz, high range, 50 ohm differential | -22.28 | -21.23 | -16.3 | dB | at most -7 dB | 9.304 | extracted cells | A |
+| worst S11 from 2.40 to 2.48 GHz, low range, 50 ohm differential | -21.99 | -17.89 | -14.23 | dB | at most -7 dB | 7.23 | extracted cells | A |
+| two-tone IIP3, tones at 2.440 and 2.450 GHz, high range | -3.9 | -3.301 | -1.924 | dBm | at least -14 dBm | 10.1 | extracted cells | A |
+| supply power with bias, from a transient, at 1.2 V | 9.531 | 9.531 | 9.531 | mW | at most 10 mW | 0.4686 | extracted cells | A |
+| least Rollett K from 0.1 to 10 GHz, high range | 16.01 | 18.19 | 20.08 |  | at least 1 | 15.01 | extracted cells | A |
+| least Rollett K from 0.1 to 10 GHz, low range | 84.13 | 84.61 | 88.68 |  | at least 1 | 83.13 | extracted cells | A |
+| time from the end of a 10 us supply ramp until the supply current is within 2% of its final value | 0 | 0 | 1.277 | us | at most 20 us | 18.72 | extracted cells | A |
+| supply current at the end of the ramp bench; a bias stuck at zero current draws microamps | 6.869 | 7.943 | 8.763 | mA | at least 1 mA | 5.869 | extracted cells | A |
+| gain difference between the two halves at 2.44 GHz, high range, mismatch samples | 0.00092 |  | 0.02917 | dB | at most 0.5 dB | 0.4708 | extracted cells | A |
+| largest difference, over both ranges, between the model's gain and the transistors' at 2.44 GHz | 0.02761 | 0.04116 | 0.188 | dB | at most 0.3 dB | 0.112 | model against the extracted cells | A |
+| least common-mode Rollett K from 0.1 to 10 GHz, worse of the two ranges | 14.29 | 15.22 | 19.67 |  | at least 1 | 13.29 | extracted cells | A |
+| peak-to-peak ripple of bias_gm's mirror current over the last 2 us of the start-up run, share of its mean | 0 | 0 | 0 | % | at most 2 % | 2 | extracted cells | A |
+| time from a MODE edge until the supply current, vcas and the line switched on stay within 1% of final, worse direction | 0.1182 | 0.256 | 0.4405 | us | at most 0.5 us | 0.05954 | extracted cells | A |
+| phase margin of the follower loop that drives the cascode line, worse range | 83.77 | 91.18 | 91.18 | deg | at least 60 deg | 23.77 | extracted cells | A |
+| noise figure at 2.44 GHz, low range, from .noise, recorded | 3.888 | 4.613 | 5.185 | dB | none, recorded |  | extracted cells | A |
+| two-tone IIP3, low range, tones of -30 dBm at 2.440 and 2.450 GHz, recorded | -3.839 | -2.811 | -1.306 | dBm | none, recorded |  | extracted cells | A |
+| sigma of the high-range gain over 30 mismatch samples, so three sigma at most 0.45 dB | 0.1578 | 0.1578 | 0.1578 | dB | at most 0.15 dB | -0.007785 | extracted cells | A |
+| high-range gain in every one of 30 mismatch samples at the lowest-gain point | 17 |  | 17.75 | dB | at least 17 dB | -0.00339 | extracted cells | A |
 | least Rollett K from 0.1 to 10 GHz, high range, at every supply and temperature of every corner | 14.08 | 18.19 | 24.63 |  | at least 1 | 13.08 | extracted cells | runs/corners.md, `make corners` |
 | least Rollett K from 0.1 to 10 GHz, low range, at every supply and temperature of every corner | 76.78 | 84.61 | 93.96 |  | at least 1 | 75.78 | extracted cells | runs/corners.md, `make corners` |
 | least common-mode Rollett K, worse range, at every supply and temperature of every corner | 11.53 | 15.22 | 21.77 |  | at least 1 | 10.53 | extracted cells | runs/corners.md, `make corners` |
@@ -96,8 +98,8 @@ which is all but the model's (runs/corners.md).
 | input 1 dB compression point of the model, high range, at tt, ss_cold and ff_hot_lowv | -5.1 | -3.87 | -3.87 | dBm | none, recorded |  | model | runs/linearity.md, `make linearity` |
 | high-range gain over 500 samples of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature | 17.29 |  | 18.35 | dB | none, recorded (the gain rows hold at least 17 dB at the corners) |  | extracted cells | runs/process-mc.md, `make process-mc` |
 | sigma of the high-range gain over the same 500 samples | 0.184 |  | 0.184 | dB | none, recorded |  | extracted cells | runs/process-mc.md, `make process-mc` |
-| high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.484 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
-| high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.366 | 2.366 | 2.366 | dB | none, recorded |  | extracted core | runs/rsh-sweep.md, `make rsh-sweep` |
+| high-range gain spread over 0.8 to 1.2 of the rppd sheet, compensated load, at tt, ss_cold and ff_hot_lowv | 0.112 | 0.153 | 0.489 | dB | none, recorded |  | extracted cells | runs/rsh-sweep.md, `make rsh-sweep` |
+| high-range gain spread over 0.8 to 1.2 of the rppd sheet, plain shunt load of the same gain at tt, a bench variant | 2.367 | 2.367 | 2.367 | dB | none, recorded |  | extracted cells | runs/rsh-sweep.md, `make rsh-sweep` |
 
 The thin margins are stated as they are (run A). The high-range gain is
 17.35 dB at its worst point (ff_cold_slowpass, -40 C, 1.08 V) against the
@@ -131,9 +133,9 @@ not compression, sets the largest input.
 
 The gain stabilization shows on the whole LNA. With every rppd of the LNA
 at 0.8 to 1.2 of its typical sheet, the high-range gain moves by 0.153 dB
-at tt with the compensated load and by 2.366 dB with a plain shunt load of
+at tt with the compensated load and by 2.367 dB with a plain shunt load of
 the same gain, a bench variant (runs/rsh-sweep.md). The widest compensated
-spread is 0.502 dB, at ff_hot_lowv in the low range. At 1.08 V and 85 C
+spread is 0.509 dB, at ff_hot_lowv in the low range. At 1.08 V and 85 C
 the bias cells' own rppd resistors move the cascode line and the current
 with the sheet, and the note on the sheet-resistance sweep finds half of
 the high-range movement there in the bias cells. That sensitivity of the
@@ -149,12 +151,25 @@ ff_hot_lowv and -6 dBm at ss_cold, and parts from them above that
 transistors; the model carries the transistors' IIP3 as its output
 iip3_hi_dbm.
 
-On the core's own configuration, `signoff run signoff/core.toml` finds no
-DRC error and an LVS match, and its gain row reads 17.82, 17.81 and
-17.56 dB at tt, ss_cold and ff_hot_lowv (2026-12-25, SIGNOFF PASS). That
-configuration lists only the drawn core and the leaf cells under it, and its ac deck includes the
-netlists of the cells that stay schematic, so signoff judges its gain row
-on the extracted core.
+Each drawn cell's own configuration finds no DRC error, an LVS match and
+a true LEF abstract, and judges its locked row on the extracted cell and
+core (2026-12-25, each SIGNOFF PASS, run by `make datasheet` in a clone of
+2198e5d):
+
+| configuration | locked row | tt, ss_cold, ff_hot_lowv | cell area (um2) | extracted wiring (fF) |
+|---|---|---|---|---|
+| signoff/core.toml | high-range gain, at least 17 dB | 17.82, 17.82, 17.56 dB | 6111 | 1266 |
+| signoff/bias_gm.toml | start-up settling, at most 20 us | 0, 1.24, 0 us | 40713 | 2515 |
+| signoff/bias_dist.toml | high-range gain, at least 17 dB | 17.82, 17.82, 17.56 dB | 47881 | 796 |
+| signoff/tank_trim.toml | step, 7.5 to 10.5 dB | 8.51, 8.52, 8.58 dB | 427 | 31 |
+
+tank_trim's configuration also holds our row on the difference of the
+output susceptance between the ranges at tt (0.062 mS against 0.3 mS),
+which a trim MIM doubled in the schematic and the layout fails while the
+step stays in its window. Each configuration lists only its drawn cell and
+the drawn core with the core's leaf cells, and its decks include the
+netlists of the cells that stay schematic in it, so signoff judges its row
+on the layout.
 
 With every cell as a schematic and the same top level, the typical gain
 reads 16.77 dB (runs/corners.md, section Typical corner, schematics and
@@ -223,28 +238,35 @@ instance of it and checks that order).
 
 `make typ` netlists the schematics, draws the cells and runs every bench at
 tt, 27 C and 1.2 V, then prints which netlist every row runs on and the
-rows of the chosen range with signoff's verdict on each. `make test` runs the tcltest suites and our own layout-rule script, then
-`signoff run` on each configuration in signoff/, then prints
-signoff/pending. On 8 cores the whole of it took 9 minutes 39 seconds
-(`bash .ci/run` on a clean clone of f2d6b3c with an empty HOME,
-2026-12-25), most of it the two-tone transients, the model bench and the
-planted start-up fault's rerun.
+rows of the chosen range with signoff's verdict on each. `make test` runs
+the tcltest suites (a case listed in tests/misses runs and is printed but
+does not fail them), the model's known answers, `make pex` with its net
+check and our own layout-rule script, then `signoff run` on each
+configuration in signoff/, then prints signoff/pending. The configurations
+of the drawn cells end in SIGNOFF PASS; signoff/caustab.toml ends in
+SIGNOFF OPEN, with its two missed part-to-part rows on the pending list.
+On 8 cores the whole of it took CI_TIME (`bash .ci/run` on a clean clone of
+CI_COMMIT with an empty HOME, 2026-12-25), most of it the two-tone
+transients of both ranges and the model bench on the drawn cells.
 
 ## Commands of the specification
 
-The specification names seven commands. Each was typed as it stands on a
-clean clone of 49b6e77 after its CI run, on this machine with 8 cores,
-and the times in brackets are those runs'.
+The specification names seven commands. The times in brackets are of
+runs on this machine with 8 cores: `make typ` and `make layout pex` as a
+new user would type them on a clean clone of COMMIT_TYP after its CI run,
+`make corners`, `make rsh-sweep` and `make model datasheet` in a clone of
+2198e5d, which holds the same circuit, layouts and benches, and `make
+loadcalc` in the working tree.
 
 | command | what it does |
 |---|---|
 | `make loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load for a 3.0 nH coil of Q 11 tuned to 2.44 GHz with a 90 ohm differential load, from the kit's rppd unit: the unit, the shunt and series resistors, the tank capacitance, the load at 0.8, 1.0 and 1.2 of the unit, and the plain shunt of the same load beside it (under a second) |
-| `make typ MODE=hi` | netlists the schematics, draws the cells, then runs every bench at tt, 27 C and 1.2 V on the extracted cells and prints the netlists and the high range's rows with signoff's verdict on each (TIME_TYPHI) |
+| `make typ MODE=hi` | netlists the schematics, draws the cells, then runs every bench at tt, 27 C and 1.2 V on the extracted cells and prints the netlists that every row runs on and the high range's rows with signoff's verdict on each (TIME_TYPHI) |
 | `make typ MODE=lo` | the same, with the low range's rows (TIME_TYPLO) |
-| `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with the core's schematic beside it, into runs/corners.md (11 minutes 52 seconds; the record came out unchanged) |
+| `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with every cell's schematic beside it, into runs/corners.md (28 minutes 19 seconds) |
 | `make layout pex` | draws the core, bias_gm, bias_dist and tank_trim from layout/CELL.tcl in Magic into build/gds/CELL.gds with each cell's LEF abstract in build/lef/, extracts each with its capacitance into build/extracted/CELL.spice through its own configuration, and fails, naming the net, when a net that a bench names is missing from an extracted netlist (TIME_PEX) |
-| `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (30 seconds) |
-| `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md, then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` and the datasheet's curve runs (6 minutes 23 seconds, with the `signoff run` of CI in place) |
+| `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (58 seconds) |
+| `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md (10 minutes 19 seconds), then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` of signoff/caustab.toml, each drawn cell's own `signoff run`, which it makes where missing, and the datasheet's curve runs (4 minutes 35 seconds) |
 
 ## Make targets
 
@@ -262,15 +284,15 @@ and the times in brackets are those runs'.
 | `layout-rules` | our own measurement of LU.b and the wide-metal spacing on build/gds/core.gds (a space reads `none` with no wide line, `clear` with no metal within five times its bound) |
 | `signoff` | `signoff run` on each configuration in signoff/ |
 | `test` | tcltest, model-test, pex with its net check, layout-rules, signoff and the pending list, as CI runs it |
-| `corners` | every bench at every corner on the drawn core, and tt with the core's schematic beside it, into runs/corners.md (12 minutes on 8 cores) |
+| `corners` | every bench at every corner on the drawn cells, and tt with every cell's schematic beside it, into runs/corners.md (28 minutes on 8 cores) |
 | `model` | the model, two-tone and noise benches at each corner's own point, into runs/model.md |
 | `mode-change` | a -30 dBm tone through MODE edges at tt and ss_cold, into runs/mode-change.md (over an hour on 2 cores) |
 | `spread` | the gain spread split by axis, into build/spread.md for runs/spread.md |
 | `mismatch` | 30 mismatch samples at tt and at the lowest-gain point (LOWEST_POINT), into build/mismatch.md for runs/mismatch.md |
 | `linearity` | after `model`, the model's compression curves in Icarus beside single-tone staircases on the extracted core at each corner's own point, and the largest input inside the device ratings, into runs/linearity.md (25 minutes on 8 cores with the model, while a `signoff run` shared them) |
-| `process-mc` | the ac bench over seeds 1 to 100 of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature, into runs/process-mc.md (3 minutes on 8 cores) |
-| `rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (26 seconds on 8 cores) |
-| `datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the records in runs/, the last `signoff run`'s spec/values.csv and curve runs of runs/datasheet.toml (a minute and a half on 8 cores); where build/signoff/caustab/spec/values.csv is missing it runs `signoff run signoff/caustab.toml` first (18 minutes on 8 cores), and it installs gnuplot-nox when gnuplot is missing |
+| `process-mc` | the ac bench over seeds 1 to 100 of the kit's statistical libraries at tt, at 27 C and 1.2 V and at the four ends of supply and temperature, into runs/process-mc.md (7 minutes on 8 cores) |
+| `rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (a minute on 8 cores) |
+| `datasheet` | doc/datasheet.md and its plots in doc/datasheet/, from the records in runs/, the last `signoff run`'s spec/values.csv, each drawn cell's own sign-off report and curve runs of runs/datasheet.toml (5 minutes on 8 cores, with the drawn cells' own runs); where build/signoff/caustab/spec/values.csv is missing it runs `signoff run signoff/caustab.toml` first (20 minutes on 8 cores), and it installs gnuplot-nox when gnuplot is missing |
 | `clean` | removes build/ |
 
 ## Tools
