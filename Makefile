@@ -201,11 +201,22 @@ tcltest:
 model-test:
 	tclsh tests/model.tcl
 
+# The configurations run side by side, each into its own log, because the
+# drawn cells' short runs fit in the cores that the long one leaves idle.
+# Each run's folder is its own, build/signoff/NAME. The logs are printed in
+# order once all have ended.
 signoff: netlist layout
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.log build/logs/signoff-*.rc; \
+	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run "$$config" || status=1; \
+	  name=$$(basename "$$config" .toml); \
+	  { signoff run "$$config" > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc; } & \
+	done; wait; status=0; \
+	for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue;; esac; \
+	  name=$$(basename "$$config" .toml); \
+	  echo "signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config exited $$(cat build/logs/signoff-$$name.rc 2>/dev/null || echo without a status)"; status=1; }; \
 	done; exit $$status
 
 pending:
