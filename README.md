@@ -242,18 +242,18 @@ rows of the chosen range with signoff's verdict on each. `make test` runs
 the tcltest suites (a case listed in tests/misses runs and is printed but
 does not fail them), the model's known answers, `make pex` with its net
 check and our own layout-rule script, then `signoff run` on each
-configuration in signoff/, then prints signoff/pending. The configurations
-of the drawn cells end in SIGNOFF PASS; signoff/caustab.toml ends in
-SIGNOFF OPEN, with its two missed part-to-part rows on the pending list.
-On 8 cores the whole of it took CI_TIME (`bash .ci/run` on a clean clone of
-CI_COMMIT with an empty HOME, 2026-12-25), most of it the two-tone
-transients of both ranges and the model bench on the drawn cells.
+configuration in signoff/, side by side, then prints signoff/pending. The
+configurations of the drawn cells end in SIGNOFF PASS; signoff/caustab.toml
+ends in SIGNOFF OPEN, with its two missed part-to-part rows on the pending
+list. On 8 cores the whole of it took 28 minutes 6 seconds (`bash .ci/run`
+on a clean clone of d57826d with an empty HOME, 2026-12-25), most of it the
+two-tone transients of both ranges and the model bench on the drawn cells.
 
 ## Commands of the specification
 
 The specification names seven commands. The times in brackets are of
 runs on this machine with 8 cores: `make typ` and `make layout pex` as a
-new user would type them on a clean clone of COMMIT_TYP after its CI run,
+new user would type them on a clean clone of 6cf43fe after its CI run,
 `make corners`, `make rsh-sweep` and `make model datasheet` in a clone of
 2198e5d, which holds the same circuit, layouts and benches, and `make
 loadcalc` in the working tree.
@@ -261,10 +261,10 @@ loadcalc` in the working tree.
 | command | what it does |
 |---|---|
 | `make loadcalc L=3.0n Q=11 F0=2.44e9 RL=90 RU=rppd_unit` | solves the compensated damped load for a 3.0 nH coil of Q 11 tuned to 2.44 GHz with a 90 ohm differential load, from the kit's rppd unit: the unit, the shunt and series resistors, the tank capacitance, the load at 0.8, 1.0 and 1.2 of the unit, and the plain shunt of the same load beside it (under a second) |
-| `make typ MODE=hi` | netlists the schematics, draws the cells, then runs every bench at tt, 27 C and 1.2 V on the extracted cells and prints the netlists that every row runs on and the high range's rows with signoff's verdict on each (TIME_TYPHI) |
-| `make typ MODE=lo` | the same, with the low range's rows (TIME_TYPLO) |
+| `make typ MODE=hi` | netlists the schematics, draws the cells, then runs every bench at tt, 27 C and 1.2 V on the extracted cells and prints the netlists that every row runs on and the high range's rows with signoff's verdict on each (8 minutes 19 seconds) |
+| `make typ MODE=lo` | the same, with the low range's rows (8 minutes 34 seconds, on the clean clone of d57826d after its CI run) |
 | `make corners` | every bench at every corner, the gain, stability, power, start-up and MODE rows at every supply and temperature, and tt with every cell's schematic beside it, into runs/corners.md (28 minutes 19 seconds) |
-| `make layout pex` | draws the core, bias_gm, bias_dist and tank_trim from layout/CELL.tcl in Magic into build/gds/CELL.gds with each cell's LEF abstract in build/lef/, extracts each with its capacitance into build/extracted/CELL.spice through its own configuration, and fails, naming the net, when a net that a bench names is missing from an extracted netlist (TIME_PEX) |
+| `make layout pex` | draws the core, bias_gm, bias_dist and tank_trim from layout/CELL.tcl in Magic into build/gds/CELL.gds with each cell's LEF abstract in build/lef/, extracts each with its capacitance into build/extracted/CELL.spice through its own configuration, and fails, naming the net, when a net that a bench names is missing from an extracted netlist (15 seconds) |
 | `make rsh-sweep` | the rppd sheet at 0.8 to 1.2 of typical on the whole LNA at tt, ss_cold and ff_hot_lowv, with a plain shunt load beside it at tt, into runs/rsh-sweep.md (58 seconds) |
 | `make model datasheet` | the model, two-tone and noise benches at each corner's own point into runs/model.md (10 minutes 19 seconds), then doc/datasheet.md and its plots from the records in runs/, the last `signoff run` of signoff/caustab.toml, each drawn cell's own `signoff run`, which it makes where missing, and the datasheet's curve runs (4 minutes 35 seconds) |
 
