@@ -5,19 +5,6 @@
 source [file join [file dirname [info script]] primitives.tcl]
 
 # GENERATED CELLS
-# Each size is generated once and placed again where it repeats.
-proc put {type x y args} {
-    set key [list $type {*}$args]
-    if {[dict exists $::generated $key]} {
-        set cell [dict get $::generated $key]
-        place $cell $x $y
-    } else {
-        set cell [device $type $x $y {*}$args]
-        dict set ::generated $key $cell
-    }
-    return $cell
-}
-
 # The same turned a quarter, so that a resistor lies along its row. The
 # first copy is generated upright and replaced.
 proc turned {type x y args} {
@@ -47,7 +34,7 @@ proc extent {cell} {
 # by name for the wiring procs below.
 proc mos {name type x y wf l nf args} {
     set options [dict merge {guard 1 conn_gates 1 viasrc 0 viadrn 0} $args]
-    set cell [put $type $x $y w $wf l $l nf $nf {*}$options]
+    set cell [reuse $type $x $y w $wf l $l nf $nf {*}$options]
     lassign [extent $cell] width height
     dict set ::geometry $name [dict create x $x y $y width $width height $height nf $nf]
     return [expr {$x + $width}]
@@ -242,7 +229,6 @@ proc pinStub {net x} {
 }
 
 proc draw {} {
-    set ::generated [dict create]
     set ::geometry [dict create]
     set ::pieces [dict create m3 {} m4 {} m5 {}]
     set ::spans [dict create]
@@ -261,7 +247,7 @@ proc draw {} {
     foreach {name column row} {C3[0] 0 0 C3[1] 0 1 C2[0] 0 2 C2[1] 0 3 \
             C4[0] 1 0 C4[1] 1 1 C6[0] 1 2 C6[1] 1 3} {
         set x [expr {$column ? $xb : $xa}]
-        put cap_cmim $x [expr {$row * $pitch}] w [size $name w] l [size $name l] wmax 0 lmax 0
+        reuse cap_cmim $x [expr {$row * $pitch}] w [size $name w] l [size $name l] wmax 0 lmax 0
     }
     set captop [expr {3 * $pitch + $height}]
     set c5 [expr {[size C5 w] + 1.2}]
@@ -269,8 +255,8 @@ proc draw {} {
     set x5 4.0
     set y5 [expr {$captop - $c5}]
     set x1 [expr {$xa - 1.0 - $c1}]
-    put cap_cmim $x5 $y5 w [size C5 w] l [size C5 l] wmax 0 lmax 0
-    put cap_cmim $x1 0 w [size C1 w] l [size C1 l] wmax 0 lmax 0
+    reuse cap_cmim $x5 $y5 w [size C5 w] l [size C5 l] wmax 0 lmax 0
+    reuse cap_cmim $x1 0 w [size C1 w] l [size C1 l] wmax 0 lmax 0
 
     # bottom plates: one vss sheet on Metal5, C5's on vdd
     rect m5 $x1 0 $xb $c1
@@ -461,7 +447,7 @@ proc draw {} {
 
     # R3 stands at the left edge beside the capacitors, y at its top and
     # its lower terminal on its own ring.
-    set cell [put rppd 0.5 14.0 w [size R3 w] l [size R3 l] bar 0]
+    set cell [reuse rppd 0.5 14.0 w [size R3 w] l [size R3 l] bar 0]
     lassign [extent $cell] rw rh
     set rtop [expr {14.0 + $rh}]
     lappend ::rppd [list 0.88 14.38 2.24 [expr {$rtop - 0.38}]]
@@ -496,7 +482,7 @@ proc draw {} {
     foreach name {R1 R2} net {vgp vgn} {
         set rh [expr {[size $name l] + 1.98}]
         set y [expr {$yp - $rh}]
-        set cell [put rhigh $x $y w [size $name w] l [size $name l] bar 0]
+        set cell [reuse rhigh $x $y w [size $name w] l [size $name l] bar 0]
         if {abs([lindex [extent $cell] 1] - $rh) > 0.001} {
             error "$name: ring height [lindex [extent $cell] 1], not $rh"
         }

@@ -7,15 +7,7 @@ source [file join [file dirname [info script]] primitives.tcl]
 # GENERATED CELLS
 # One generated cell for each set of parameters, placed by its centre.
 proc generate {type cx cy hx hy args} {
-    set key [list $type {*}$args]
-    set x [expr {$cx - $hx}]
-    set y [expr {$cy - $hy}]
-    if {[dict exists $::generated $key]} {
-        place [dict get $::generated $key] $x $y
-    } else {
-        dict set ::generated $key [device $type $x $y {*}$args]
-    }
-    return [dict get $::generated $key]
+    return [reuse $type [expr {$cx - $hx}] [expr {$cy - $hy}] {*}$args]
 }
 
 proc mos {type cx cy w l nf args} {
@@ -134,7 +126,6 @@ proc gatevia {cx l nf y} {
 }
 
 proc draw {} {
-    set ::generated [dict create]
     set ::wires {}
     set ::buses [dict create]
     set ::taps [dict create]

@@ -52,6 +52,18 @@ proc place {cell x y} {
     getcell $cell
 }
 
+# One generated cell for each set of parameters, placed again where the
+# same device repeats.
+proc reuse {type x y args} {
+    set key [list $type {*}$args]
+    if {[dict exists $::generated $key]} {
+        place [dict get $::generated $key] $x $y
+    } else {
+        dict set ::generated $key [device $type $x $y {*}$args]
+    }
+    return [dict get $::generated $key]
+}
+
 # SIZES FROM THE SCHEMATIC
 # A leaf cell is drawn from the sizes in its schematic's netlist, so that a
 # size changed there redraws without rework. w and l are kept in um to 1 nm,
@@ -135,6 +147,7 @@ proc markerCell {name shapes} {
 # and the Makefile checks that both files were written.
 proc build {cell drawing} {
     set ::devices 0
+    set ::generated [dict create]
     if {[catch {
         random seed 1
         set netlist [file join $::root build xschem $cell.spice]

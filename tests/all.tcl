@@ -46,6 +46,7 @@ foreach file $files {
     set status [catch {
         exec $shell $file -tmpdir $scratch {*}$argv 2>@1
     } output]
+    # tcltest prints each failed case before the file's totals line.
     set counted 0
     set listedHere 0
     foreach line [split $output \n] {
@@ -53,8 +54,6 @@ foreach file $files {
             lappend missed $case
             incr listedHere
         }
-    }
-    foreach line [split $output \n] {
         if {[regexp {^[^:]+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} \
                 $line -> total passed skipped failed]} {
             incr totals(Total) $total
