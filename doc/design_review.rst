@@ -17,8 +17,9 @@ follower's loop and of the MODE settling at every supply and temperature
 added V12 and V13, and the review of the landed model added V14. The plan
 beyond the specification was reviewed before the bias cells and the trim
 were drawn, which added P3 to P6, and a review of the datasheet added V15
-to V19. Rows marked "not changed" added a bench or a row and left the
-circuit as it was.
+to V19. A reading of the datasheet against the bench fixture added V20.
+Rows marked "not changed" added a bench or a row and left the circuit as
+it was.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +433,9 @@ circuit as it was.
        one before the redraw apart from the changes made for the layout
        (R4 and R5 as 23 series units, and P5).
      - LVS of each cell against its layout in its own configuration
+   * - V20
+     - The datasheet gave the mixer load as 20 um devices, the benches' are
+       10 um, and a MODE pull-up current that no run measures.
+     - minor
+     - Not changed. Load corrected, current withdrawn.
+     - bench fixture's mixer load

@@ -711,9 +711,9 @@ proc pageConditions {facts} {
         [list "REXT" "[string map {k " kohm"} $rext] 0.1% to VSS, with up to 20 pF of pad and board capacitance"] \
         [list "MODE, high range" "at VDD"] \
         [list "MODE, low range" "at VSS"] \
-        [list "MODE pull-up" "a 0.15 um by 10 um PMOS from VDD, about 1 uA with MODE low"] \
+        [list "MODE pull-up" "a 0.15 um by 10 um PMOS from VDD"] \
         [list "source" "50 ohm differential"] \
-        [list "load" "the mixers' switch-quad gates, four sg13_lv_nmos of 20 um by 0.13 um on each output in the benches"]]
+        [list "load" "the mixers' switch-quad gates, four sg13_lv_nmos of 10 um by 0.13 um (two fingers) on each output, with drains and sources at 0.6 V"]]
     foreach range {high low} {
         set worst ""
         foreach row [recordSelect [dict get $facts ratings] range $range] {

@@ -333,7 +333,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {weak pull-up, about 1 uA with MODE low} 1950 -660 0 0 0.25 0.25 {}
+T {weak pull-up} 1950 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -550 0 0 {name=M9
 l=0.13e-6
 w=1e-6

@@ -62,9 +62,9 @@ MODE is a CMOS input of the VDD domain, driven to either rail. The benches drive
 | REXT | 1.24 kohm 0.1% to VSS, with up to 20 pF of pad and board capacitance |
 | MODE, high range | at VDD |
 | MODE, low range | at VSS |
-| MODE pull-up | a 0.15 um by 10 um PMOS from VDD, about 1 uA with MODE low |
+| MODE pull-up | a 0.15 um by 10 um PMOS from VDD |
 | source | 50 ohm differential |
-| load | the mixers' switch-quad gates, four sg13_lv_nmos of 20 um by 0.13 um on each output in the benches |
+| load | the mixers' switch-quad gates, four sg13_lv_nmos of 10 um by 0.13 um (two fingers) on each output, with drains and sources at 0.6 V |
 | largest input, high range | -11.4 dBm available; beyond it, at ff_cold_slowpass (-40 C, 1.32 V), the drain-to-bulk voltage of xcore.x3 (D outp, G vcon, S xcore.dp, B 0) exceeds its 1.6 V rating |
 | largest input, low range | -3.9 dBm available; beyond it, at ff_cold_slowpass (-40 C, 1.32 V), the gate-to-drain voltage of xcore.x3 (D outp, G vcon, S xcore.dp, B 0) exceeds its 1.6 V rating |
 
